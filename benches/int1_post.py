@@ -1,0 +1,53 @@
+# ==============================================================================
+# int1_post.py                 offset and gain figures of the int1 benches
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure  # noqa: E402
+
+WINDOW = 64
+MEAN_LIMIT = 10e-3
+# x1 is read just before p1 opens, so that the next phase's charge is not in it
+EARLY = 20e-9
+
+folder = Path(os.environ["SIGNOFF_DIR"])
+vdd = float(os.environ["SIGNOFF_VDD"])
+bench = sys.argv[1]
+
+
+def check_mean(states):
+    mean = float(np.mean(states))
+    print(f"mean_out1_mv = {mean * 1e3:.4f}")
+    if abs(mean) > MEAN_LIMIT:
+        sys.exit(f"Error: mean differential out1 is {mean * 1e3:.2f} mV, over {MEAN_LIMIT * 1e3:.0f} mV")
+
+
+if bench == "offset":
+    time, (x1, latch, bit) = measure.read_wrdata(folder / "int1_offset.txt", 3)
+    ends = measure.sample_ends(time, latch, vdd, WINDOW + 1) - EARLY
+    states = np.interp(ends, time, x1)
+    pattern = np.where(np.interp(ends, time, bit) > vdd / 2, 1, -1)[:-1]
+    check_mean(states)
+    print(f"offset_uv = {measure.integrator_offset(states, pattern) * 1e6:.3f}")
+
+elif bench == "gain":
+    time, (x1, latch, up, down) = measure.read_wrdata(folder / "int1_gain.txt", 4)
+    edges = measure.crossings(time, latch, vdd / 2, rising=False) - EARLY
+    states = np.interp(edges, time, x1)
+    steps = np.diff(states)
+    up_steps = np.interp(edges, time, up)[:-1] > 0.5
+    down_steps = np.interp(edges, time, down)[:-1] > 0.5
+    if np.count_nonzero(up_steps) != 8 or np.count_nonzero(down_steps) != 8:
+        sys.exit(f"Error: {np.count_nonzero(up_steps)} full-scale steps up and {np.count_nonzero(down_steps)} down, 8 each expected")
+    check_mean(states[:-1][up_steps | down_steps])
+    print(f"gain_error_pct = {measure.charge_ratio_error(steps[up_steps], steps[down_steps]) * 100:.5f}")
+
+else:
+    sys.exit(f"Error: unknown bench {bench}")

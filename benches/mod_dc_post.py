@@ -1,0 +1,34 @@
+# ==============================================================================
+# mod_dc_post.py               bitstream, sinc3 and power of a mod_dc run
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure  # noqa: E402
+
+SAMPLES = 512
+BENCH_CURRENT = 5e-6
+
+folder = Path(os.environ["SIGNOFF_DIR"])
+vdd = float(os.environ["SIGNOFF_VDD"])
+vin = float(os.environ.get("SIGNOFF_VIN", "0"))
+
+time, (dout, latch, current) = measure.read_wrdata(folder / "mod_dc.txt", 3)
+
+# last 512 decisions, after start-up
+ends = measure.sample_ends(time, latch, vdd, SAMPLES)
+bits = measure.bitstream(time, dout, latch, vdd, start=ends[0] - 1e-9)
+figures = measure.dc_figures(bits[-SAMPLES:], vin)
+
+# ngspice gives the current into the source's positive node
+power = measure.average_power(time, -current, vdd, ends[0], ends[-1], BENCH_CURRENT)
+
+print(f"ones = {int(bits[-SAMPLES:].sum())}")
+print(f"vout_v = {figures['vout_v']:.9f}")
+print(f"offset_uv = {figures['offset_uv']:.3f}")
+print(f"error_pct_fs = {figures['error_pct_fs']:.5f}")
+print(f"power_uw = {power * 1e6:.3f}")

@@ -1,0 +1,137 @@
+.. ==============================================================================
+.. design_review.rst            findings of the plan review and their tests
+.. ==============================================================================
+
+=========================
+Rhoven plan review record
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before any circuit was
+drawn, by reviewers who saw only the two documents. The table below keeps
+each finding with its failing case, its severity, the fix now in the design,
+and the test or run that covers it. A row whose run is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the DAC pattern ++-- and the input at vcm, out1 averages 0.2 V
+       away from its start, and the finite-gain leak of 0.5/A0 a sample
+       reads as 0.4 V/A0 of offset (200 uV at 66 dB) in every sample.
+     - serious
+     - int1_offset runs +--+ after 32 settling samples, fits the leak out of
+       each step, and fails the run if mean out1 exceeds 10 mV.
+     - ``tests/test_measure.py`` (leak of 2.5e-4 reads 0 within 5 uV),
+       nominal int1_offset with +--+ and -++- (design notes, section 3)
+   * - R2
+     - A 512-sample transistor run was estimated at 6 to 30 minutes, which
+       the 16 long runs of CI could not fit in 30 minutes.
+     - serious
+     - Four inputs in function_tt, time step capped at 20 ns, short int1
+       benches, faults aimed at short benches.
+     - Times of mod_dc at tt and ss_cold and of every bench in CI
+       (design notes, section 4)
+   * - R3
+     - ota1's sampled thermal noise is kT F beta/CL whatever its gm, and is
+       referred to the input by ((Cs + Cdac)/Cs)^2 = 4, so it was
+       budgeted at half its value.
+     - minor
+     - Budget raised to 10.5 uV, input chopper switches held to 2.5 kOhm
+       at 85 C.
+     - noise row (model, not built yet)
+   * - R4
+     - The linear sum of the offset terms was 240 uV against the 200 uV row.
+     - minor
+     - Random terms add by root-sum-square, p1 top-plate and vcm switches
+       sized near 30 kOhm, 3 sigma target 160 uV.
+     - offset_mismatch (int1_offset, 20 samples)
+   * - R5
+     - With p2d and p2 opening together, a DAC switch opening first sends
+       about 3 fC through Cdac into Cint, a 0.2% gain error that depends on
+       the driver's delay.
+     - minor
+     - p2d opens 3 ns before p2 and the DAC selects.
+     - clockgen_tran (p2d_lead_ns), int1_gain at tt
+   * - R6
+     - Holding the chopper needed sources between clockgen and ota1, and
+       the held offset reads near zero without mismatch.
+     - minor
+     - chop_en input on clockgen and the modulator, low holds state 0.
+     - clockgen_tran (chop_edges_held, both directions after release);
+       the held-chopper mismatch bench is not built yet
+   * - R7
+     - In p1 the feedback factor of int1 is about 0.94 and the crossover
+       about 3.4 times higher than in p2, so 60 degrees in p2 can be 27 in
+       p1, where the chop lands.
+     - serious
+     - Rows ota1_pm_hold and ota2_pm_hold, AC benches in both phases.
+     - int1_ac and int2_ac (pm_hold_deg) at every corner and both
+       temperature ends
+   * - R8
+     - With the switches held, the summing nodes and cmfb see only
+       capacitors and gates, so the AC benches had no operating point.
+     - minor
+     - Loops closed at DC through 1 TH inductors, the common-mode loop
+       through a servo to vcm.
+     - int1_ac and int2_ac fail unless summing nodes and output common
+       mode sit at vcm within 10 mV
+   * - R9
+     - A signed sinc3 of gain 2^21 needs 23 bits and wraps at positive
+       full scale.
+     - minor
+     - The bit enters as 0 or 1 and the 22-bit word is unsigned.
+     - ``tests/test_sinc3.py`` (357,760, 1,755,776, 2,097,152 and
+       1,048,576); decimator_bench not built yet
+   * - R10
+     - 512 periods of clk are 256 samples, too few for one sinc3 word.
+     - minor
+     - A cycle is one sample, the post script uses samples 130 to 511 and
+       fails below 384 samples.
+     - ``tests/test_sinc3.py`` (256 samples fail, window edges at 130
+       and 511)
+   * - R11
+     - The offset rows resolve about 1e-4 of the signal charge a sample,
+       near ngspice's default tolerance.
+     - risk
+     - None in the circuit. Nominal int1_offset is compared at reltol 1e-3
+       and 1e-4.
+     - Design notes, section 3
+
+2. Second review cases
+======================
+
+Two more cases were found by reading the plan. Both held for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Failing case
+     - Rule
+     - State
+   * - S1
+     - At ss_cold with a -6 dBFS tone int1 peaks near 1.15 V, where the gain
+       of ota1 may have fallen by 20 dB. The loss of 2 x1/A then follows the
+       tone, yet a constant-gain model still prints about 83 dB.
+     - The model takes each OTA's gain against differential output over the
+       full swing, and its large-step settling, at every SNDR corner and
+       temperature, from extracted ota1.
+     - Not built yet (model), listed in signoff/pending.
+   * - S2
+     - ota1 and int1_sc are drawn as separate leaves, so the summing-node,
+       output, CMFB and clock wires between them are never drawn or
+       extracted.
+     - A drawn int1 parent cell places and routes both leaves, passes DRC,
+       LVS and extraction, and its netlist serves the int1 and modulator
+       benches.
+     - Not built yet (layout), listed in signoff/pending.

@@ -1,0 +1,146 @@
+# ==============================================================================
+# measure.py                   figures from the modulator and int1 benches
+# ==============================================================================
+"""Offset, DC error, power and first-integrator figures from bench waveforms.
+
+Every function raises on input that it cannot read, so a bench whose post
+script fails has no figure rather than a wrong one.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+from model import sinc3
+
+A1 = 0.25
+VREF = sinc3.VREF
+THRESHOLD = 0.5
+
+
+class BadWaveform(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file: time, then one value for each vector.
+
+    wrdata repeats the time before every vector, so a file of n vectors has
+    2n columns and the odd ones are dropped.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BadWaveform(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BadWaveform(f"{path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * columns:
+        raise BadWaveform(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected {2 * columns} columns")
+    time = table[:, 0]
+    if not np.all(np.diff(time) >= 0):
+        raise BadWaveform(f"{path}: time runs backwards")
+    return time, [table[:, 2 * index + 1] for index in range(columns)]
+
+
+def crossings(time, wave, level, rising):
+    """Times at which a wave crosses a level, by linear interpolation."""
+    above = wave > level
+    index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+# ------------------------------------------------------------------------------
+# Bitstream
+# ------------------------------------------------------------------------------
+
+def bitstream(time, dout, latch, vdd, start=0.0):
+    """The decision of each sample, read from dout at each falling edge of latch.
+
+    dout is valid from the decision in the middle of p1 through p2, and latch
+    falls at the start of p2, so every falling edge after start holds one bit.
+    """
+    edges = crossings(time, latch, THRESHOLD * vdd, rising=False)
+    edges = edges[edges > start]
+    if edges.size == 0:
+        raise BadWaveform("latch never falls")
+    level = np.interp(edges, time, dout)
+    undecided = np.abs(level - THRESHOLD * vdd) < 0.25 * vdd
+    if undecided.any():
+        raise BadWaveform(f"dout between the rails at {np.count_nonzero(undecided)} decisions")
+    return (level > THRESHOLD * vdd).astype(int)
+
+
+def dc_figures(bits, vin):
+    """Decimated output, offset and DC error of a 512-sample run at input vin (V)."""
+    volts = sinc3.to_volts(sinc3.last_word(bits))
+    return {
+        "vout_v": volts,
+        "offset_uv": volts * 1e6,
+        "error_pct_fs": (volts - vin) / VREF * 100.0,
+    }
+
+
+def average_power(time, current, vdd, start, stop, bench_current=0.0):
+    """Mean power drawn from vdd over a window, plus the bench bias current times vdd (W).
+
+    current is the current out of the supply into the circuit (A).
+    """
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BadWaveform("no points in the power window")
+    charge = np.trapezoid(current[inside], time[inside])
+    return vdd * charge / (time[inside][-1] - time[inside][0]) + vdd * bench_current
+
+
+# ------------------------------------------------------------------------------
+# First integrator
+# ------------------------------------------------------------------------------
+
+def sample_ends(time, latch, vdd, count, start=0.0):
+    """Times of the last count falling edges of latch after start: one a sample."""
+    edges = crossings(time, latch, THRESHOLD * vdd, rising=False)
+    edges = edges[edges > start]
+    if edges.size < count:
+        raise BadWaveform(f"{edges.size} samples, {count} needed")
+    return edges[-count:]
+
+
+def integrator_offset(states, pattern, a1=A1):
+    """Input-referred offset (V) of a first-integrator run.
+
+    states holds x1 once a sample, pattern the DAC bit of each step (+1 or -1),
+    len(states) == len(pattern) + 1. Each step is fitted as
+
+        x1[n+1] - x1[n] = a1*vos - d*v[n] - leak*x1[n]
+
+    so the finite-gain leak of the integrator cannot pose as offset.
+    """
+    states = np.asarray(states, dtype=float)
+    pattern = np.asarray(pattern, dtype=float)
+    if states.size != pattern.size + 1 or pattern.size < 8:
+        raise BadWaveform(f"{states.size} states for {pattern.size} steps")
+    if not np.isin(pattern, (-1, 1)).all() or abs(pattern.sum()) > 0:
+        raise BadWaveform("the DAC pattern must be balanced +1 and -1")
+    steps = np.diff(states)
+    basis = np.column_stack([np.ones(pattern.size), -pattern, -states[:-1]])
+    (intercept, _, _), *_ = np.linalg.lstsq(basis, steps, rcond=None)
+    return intercept / a1
+
+
+def charge_ratio_error(steps_up, steps_down):
+    """Gain error (fraction) from steps of x1 at full scale, +vref with bit 1 and -vref with bit 0.
+
+    Each step moves x1 by (Cs - Cdac)*vref/Cint plus the offset term, which
+    has the same sign in both halves and cancels in their difference.
+    """
+    up = np.asarray(steps_up, dtype=float)
+    down = np.asarray(steps_down, dtype=float)
+    if up.size < 4 or down.size < 4:
+        raise BadWaveform("too few steps for a gain figure")
+    return (up.mean() - down.mean()) / 2.0 / (A1 * VREF)
