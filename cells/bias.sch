@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: drafted by tools/spice2sch.py from bias.spice} 0 -260 0 0 0.4 0.4 {}
+T {bias: first drafted from bias.spice by tools/spice2sch.py, kept in xschem since} 0 -260 0 0 0.4 0.4 {}
 C {iopin.sym} 0 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} 0 30 0 0 {name=p1 lab=vss}
 C {iopin.sym} 0 60 0 0 {name=p2 lab=ibias}
@@ -13,29 +13,29 @@ C {iopin.sym} 0 90 0 0 {name=p3 lab=vbn}
 C {iopin.sym} 0 120 0 0 {name=p4 lab=vbp}
 C {iopin.sym} 0 150 0 0 {name=p5 lab=vbcn}
 C {iopin.sym} 0 180 0 0 {name=p6 lab=vbcp}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M0 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M0 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=nfet_01v8 spiceprefix=X}
 T {unit sink takes bench 5 uA} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=M1 L=4.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=M1 L=4.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=nfet_01v8 spiceprefix=X}
 T {unit width, long L, 2.5 uA} 460 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 280 0 0 {name=M3 L=4.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 280 0 0 {name=M3 L=4.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=nfet_01v8 spiceprefix=X}
 T {unit width, long L, 2.5 uA} 460 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=M7 L=5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=M7 L=5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 model=nfet_01v8 spiceprefix=X}
 T {weak diode, lifts vbcn by 0.3 V} 460 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 560 0 0 {name=M10 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 560 0 0 {name=M10 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=nfet_01v8 spiceprefix=X}
 T {cascode, matches unit drain} 460 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M11 L=4.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M11 L=4.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=nfet_01v8 spiceprefix=X}
 T {unit width, long L, diode} 460 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 0 0 0 {name=M2 L=3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 0 0 0 {name=M2 L=3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 model=pfet_01v8 spiceprefix=X}
 T {weak diode, lifts vbcp by 0.3 V} 880 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 140 0 0 {name=M4 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 140 0 0 {name=M4 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8 spiceprefix=X}
 T {cascode, keeps diode at vdd-0.3} 880 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 280 0 0 {name=M5 L=3.65 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 280 0 0 {name=M5 L=3.65 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8 spiceprefix=X}
 T {unit width, long L, diode} 880 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 420 0 0 {name=M6 L=3.65 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 420 0 0 {name=M6 L=3.65 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8 spiceprefix=X}
 T {unit width, long L, 2.5 uA} 880 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 560 0 0 {name=M8 L=3.65 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 560 0 0 {name=M8 L=3.65 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8 spiceprefix=X}
 T {unit width, long L, 2.5 uA} 880 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 700 0 0 {name=M9 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 700 0 0 {name=M9 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8 spiceprefix=X}
 T {cascode, matches unit drain} 880 680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l0 sel=true lab=ibias}
 C {lab_pin.sym} 380 0 0 1 {name=l1 sel=true lab=ibias}

@@ -24,7 +24,27 @@ The first vbcn diode (W=0.5 L=4) left the unit sink's drain at 0.16 V, in
 triode at ss_cold. A longer diode (W=0.5 L=5) at 2.5 uA lifts it to 0.28 to
 0.30 V at every corner.
 
-1.2 int2
+1.2 int1
+--------
+
+The first common-mode servo of int1_ac was a floating controlled source on
+vbn. Because vbn is a high-impedance node upward, the operating point settled
+at vbn = 18 V and cmfb = -31 V. The servo is now a ground-referenced source
+that reads v(vbn), with a nodeset near mid-rail.
+
+With a standard-threshold input pair the tail node of ota1 sat at 0.25 V, too
+little for the tail sink. The pair is now LVT (nfet_01v8_lvt, 20/1), which
+lifts the tail node to 0.35 V.
+
+The tail drawn at W = 5.6 carried 15.7 uA instead of 13.6 uA, since mirror
+current does not scale linearly with width near 2 um. The tail and
+folding-source widths were trimmed until cmfb sits within 0.4 mV of vbn at tt.
+
+With 1 F injection capacitors the common-mode loop of int1_ac showed numerical
+noise from 300 Hz to 100 kHz and an unwrapped phase of -1165 degrees. The
+injection capacitors are now 1 mF, which is still far below any loop pole.
+
+1.3 int2
 --------
 
 In the first int2_ac deck, results made with ``let`` belonged to the plot of
@@ -34,3 +54,35 @@ its own error lines. The results are now held in ``set`` variables.
 The gate load copied onto the common-mode return node was first guessed at
 60 fF. The operating point gives 2 x 51 fF, and with 100 fF the common-mode
 phase margin moved from about 76 to 79 degrees.
+
+1.4 clockgen
+------------
+
+The chopper-state flop stuck at ss_cold. The slave node sat at 0.68 V,
+because the master's output driver (0.42/0.84 um) lost to an L = 1 um keeper
+through the transmission gate. All keepers are now L = 2 um, and the driver
+is 0.84/1.68 um.
+
+1.5 comparator
+--------------
+
+A NAND SR latch on the StrongARM outputs gave 0.73 mV of hysteresis at tt,
+because the load that a NAND puts on its input depends on the held bit.
+Low-threshold inverters now sit between the StrongARM and a NOR latch, and
+the hysteresis is below the 0.026 mV that a slow ramp resolves.
+
+With a 20 ns step cap and default tolerances, comparator_tran decided wrongly
+even at 20 mV, because ngspice covered the regeneration in one or two steps.
+comparator_tran caps its step at 20 ps. The modulator benches keep the 20 ns
+cap, and their DC figures (section 2) show a working loop, but the decisions
+on small int2 outputs there may be set by the solver. This is open until
+the model's noise figures are compared with a run at trtol = 1.
+
+1.6 Schematic drafting
+----------------------
+
+The first version of tools/spice2sch.py wrote nrd=0 nrs=0 on every MOS, which
+replaced the kit's default of one square of diffusion resistance. The pm_deg
+of int1 moved from 99.69 to 99.20 degrees at tt. The script now keeps the
+symbol's defaults unless the draft sets them, and every leaf was redrawn.
+clockgen, dacdrv and comparator set nrd=0 nrs=0 on purpose, as drafted.

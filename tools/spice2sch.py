@@ -71,9 +71,11 @@ def mos(words, x, y, labels):
     values = params(words[6:])
     pins = PMOS_PINS if kind.startswith("pfet") else MOS_PINS
     mult = values.get("m", values.get("mult", "1"))
+    # nrd, nrs, sa, sb and sd keep the symbol's defaults unless the draft gives them
+    extra = "".join(f" {key}={values[key]}" for key in ("nrd", "nrs", "sa", "sb", "sd") if key in values)
     attrs = (f"name={name[1:]} L={values['l']} W={values['w']} nf={values.get('nf', '1')} "
-             f"ad={values['ad']} as={values['as']} pd={values['pd']} ps={values['ps']} "
-             f"nrd=0 nrs=0 sa=0 sb=0 sd=0 mult={mult} model={kind} spiceprefix=X")
+             f"ad={values['ad']} as={values['as']} pd={values['pd']} ps={values['ps']}{extra} "
+             f"mult={mult} model={kind} spiceprefix=X")
     text = f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{{attrs}}}\n"
     for pin, net in zip("DGSB", nets):
         dx, dy = pins[pin]
@@ -120,7 +122,7 @@ def place(devices):
 
 def schematic(name, ports, devices, source):
     parts = [HEADER, "G {}\nK {}\nV {}\nS {}\nE {}\n"]
-    parts.append(f"T {{{name}: drafted by tools/spice2sch.py from {source}}} 0 -260 0 0 0.4 0.4 {{}}\n")
+    parts.append(f"T {{{name}: first drafted from {source} by tools/spice2sch.py, kept in xschem since}} 0 -260 0 0 0.4 0.4 {{}}\n")
     for index, port in enumerate(ports):
         parts.append(f"C {{iopin.sym}} 0 {index * 30} 0 0 {{name=p{index} lab={port}}}\n")
     labels = []

@@ -1,0 +1,94 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 520 {}
+L 4 80 520 -80 520 {}
+L 4 -80 520 -80 -20 {}
+T {@symname} -60 -45 0 0 0.3 0.3 {}
+T {@name} -60 525 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+L 7 -100 0 -80 0 {}
+T {vdd} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+L 7 -100 20 -80 20 {}
+T {vss} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=vinp dir=inout}
+L 7 -100 40 -80 40 {}
+T {vinp} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vinn dir=inout}
+L 7 -100 60 -80 60 {}
+T {vinn} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vcm dir=inout}
+L 7 -100 80 -80 80 {}
+T {vcm} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vrefp dir=inout}
+L 7 -100 100 -80 100 {}
+T {vrefp} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vrefn dir=inout}
+L 7 -100 120 -80 120 {}
+T {vrefn} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=sump dir=inout}
+L 7 -100 140 -80 140 {}
+T {sump} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=sumn dir=inout}
+L 7 -100 160 -80 160 {}
+T {sumn} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=outp dir=inout}
+L 7 -100 180 -80 180 {}
+T {outp} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=outn dir=inout}
+L 7 -100 200 -80 200 {}
+T {outn} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=cmfb dir=inout}
+L 7 -100 220 -80 220 {}
+T {cmfb} -75 214 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=vbn dir=inout}
+L 7 -100 240 -80 240 {}
+T {vbn} -75 234 0 0 0.15 0.15 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=vbp dir=inout}
+L 7 -100 260 -80 260 {}
+T {vbp} -75 254 0 0 0.15 0.15 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=p1 dir=inout}
+L 7 -100 280 -80 280 {}
+T {p1} -75 274 0 0 0.15 0.15 {}
+B 5 -102.5 297.5 -97.5 302.5 {name=p1b dir=inout}
+L 7 -100 300 -80 300 {}
+T {p1b} -75 294 0 0 0.15 0.15 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=p1d dir=inout}
+L 7 -100 320 -80 320 {}
+T {p1d} -75 314 0 0 0.15 0.15 {}
+B 5 -102.5 337.5 -97.5 342.5 {name=p1db dir=inout}
+L 7 -100 340 -80 340 {}
+T {p1db} -75 334 0 0 0.15 0.15 {}
+B 5 -102.5 357.5 -97.5 362.5 {name=p2 dir=inout}
+L 7 -100 360 -80 360 {}
+T {p2} -75 354 0 0 0.15 0.15 {}
+B 5 -102.5 377.5 -97.5 382.5 {name=p2b dir=inout}
+L 7 -100 380 -80 380 {}
+T {p2b} -75 374 0 0 0.15 0.15 {}
+B 5 -102.5 397.5 -97.5 402.5 {name=p2d dir=inout}
+L 7 -100 400 -80 400 {}
+T {p2d} -75 394 0 0 0.15 0.15 {}
+B 5 -102.5 417.5 -97.5 422.5 {name=p2db dir=inout}
+L 7 -100 420 -80 420 {}
+T {p2db} -75 414 0 0 0.15 0.15 {}
+B 5 -102.5 437.5 -97.5 442.5 {name=dacp dir=inout}
+L 7 -100 440 -80 440 {}
+T {dacp} -75 434 0 0 0.15 0.15 {}
+B 5 -102.5 457.5 -97.5 462.5 {name=dacpb dir=inout}
+L 7 -100 460 -80 460 {}
+T {dacpb} -75 454 0 0 0.15 0.15 {}
+B 5 -102.5 477.5 -97.5 482.5 {name=dacn dir=inout}
+L 7 -100 480 -80 480 {}
+T {dacn} -75 474 0 0 0.15 0.15 {}
+B 5 -102.5 497.5 -97.5 502.5 {name=dacnb dir=inout}
+L 7 -100 500 -80 500 {}
+T {dacnb} -75 494 0 0 0.15 0.15 {}
