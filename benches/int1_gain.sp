@@ -37,26 +37,35 @@ xint2 vdd 0 out1p out1n vcm vrefp vrefn out2p out2n vbn vbp vbcn vbcp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb int2
 xdac vdd 0 bit bitb p2 dacp dacpb dacn dacnb dacdrv
 
-* sample counter on latch: 8 samples of +--+ at zero input, 8 at +0.8 V with bit 1,
+* counter of p2 phases, stepped as each ends, so that it starts with the first integration:
+* 8 samples of +--+ at zero input, 8 at +0.8 V with bit 1,
 * 8 at -0.8 V with bit 0, then +--+ at zero input again
-aadc [latch] [dlatch] latch_adc
-a0 dq0b dlatch null null dq0 dq0b toggle
-a1 dq1b dq0b null null dq1 dq1b toggle
-a2 dq2b dq1b null null dq2 dq2b toggle
-a3 dq3b dq2b null null dq3 dq3b toggle
-a4 dq4b dq3b null null dq4 dq4b toggle
+* Both bit lines stay low until the first clock edge, so that no DAC charge moves while
+* the clocks start, and the counter is held until then.
+vrun run 0 pwl(0 0 {ramp + 2.5*period} 0 {ramp + 2.5*period + 1n} 1)
+aadc [p2] [dp2] p2_adc
+a0 dq0b dp2b null dstop dq0 dq0b toggle
+aend dp2 dp2b inverter
+arun [run] [drun] run_adc
+astop drun dstop inverter
+a1 dq1b dq0b null dstop dq1 dq1b toggle
+a2 dq2b dq1b null dstop dq2 dq2b toggle
+a3 dq3b dq2b null dstop dq3 dq3b toggle
+a4 dq4b dq3b null dstop dq4 dq4b toggle
 axn [dq0 dq1] dpattern pattern_gate
 aup [dq3 dq4b] dup and_gate
 adn [dq4 dq3b] ddown and_gate
 adac [dpattern dup ddown] [apattern aup adown] bit_dac
-.model latch_adc adc_bridge(in_low='0.4*vdd' in_high='0.6*vdd')
+.model p2_adc adc_bridge(in_low='0.4*vdd' in_high='0.6*vdd')
+.model inverter d_inverter
+.model run_adc adc_bridge(in_low=0.3 in_high=0.7)
 .model toggle d_dff(ic=0)
 .model pattern_gate d_xnor
 .model and_gate d_and
 .model bit_dac dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
-bbit bit_src 0 v = {vdd}*((1 - v(aup) - v(adown))*v(apattern) + v(aup))
+bbit bit_src 0 v = {vdd}*v(run)*((1 - v(aup) - v(adown))*v(apattern) + v(aup))
 rbit bit_src bit 1k
-bbitb bitb_src 0 v = {vdd} - v(bit_src)
+bbitb bitb_src 0 v = {vdd}*v(run) - v(bit_src)
 rbitb bitb_src bitb 1k
 
 * full-scale input, +-0.4 V per side about vcm

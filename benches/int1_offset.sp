@@ -42,19 +42,28 @@ xint2 vdd 0 out1p out1n vcm vrefp vrefn out2p out2n vbn vbp vbcn vbcp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb int2
 xdac vdd 0 bit bitb p2 dacp dacpb dacn dacnb dacdrv
 
-* DAC pattern +--+ (or -++- with flip=1), stepped at each rise of latch as the comparator would
-aadc [latch] [dlatch] latch_adc
-a0 dq0b dlatch null null dq0 dq0b toggle
-a1 dq1b dq0b null null dq1 dq1b toggle
+* DAC pattern +--+ (or -++- with flip=1), stepped as each p2 ends. Counting p2 rather than
+* latch starts the pattern with the first integration, whichever phase the divider starts in.
+* Both bit lines stay low until the first clock edge, so that no DAC charge moves while
+* the clocks start, and the counter is held until then.
+vrun run 0 pwl(0 0 {ramp + 2.5*period} 0 {ramp + 2.5*period + 1n} 1)
+aadc [p2] [dp2] p2_adc
+a0 dq0b dp2b null dstop dq0 dq0b toggle
+aend dp2 dp2b inverter
+arun [run] [drun] run_adc
+astop drun dstop inverter
+a1 dq1b dq0b null dstop dq1 dq1b toggle
 axn [dq0 dq1] dpattern pattern_gate
 adac [dpattern] [apattern] bit_dac
-.model latch_adc adc_bridge(in_low='0.4*vdd' in_high='0.6*vdd')
+.model p2_adc adc_bridge(in_low='0.4*vdd' in_high='0.6*vdd')
+.model inverter d_inverter
+.model run_adc adc_bridge(in_low=0.3 in_high=0.7)
 .model toggle d_dff(ic=0)
 .model pattern_gate d_xnor
 .model bit_dac dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
-bbit bit_src 0 v = {vdd}*abs({flip} - v(apattern))
+bbit bit_src 0 v = {vdd}*v(run)*abs({flip} - v(apattern))
 rbit bit_src bit 1k
-bbitb bitb_src 0 v = {vdd} - v(bit_src)
+bbitb bitb_src 0 v = {vdd}*v(run) - v(bit_src)
 rbitb bitb_src bitb 1k
 
 .tran 20n {tstop} 0 20n

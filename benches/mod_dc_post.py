@@ -15,19 +15,24 @@ BENCH_CURRENT = 5e-6
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
-vin = float(os.environ.get("SIGNOFF_VIN", "0"))
+vin = float(os.environ["SIGNOFF_VIN"])
 
 time, (dout, latch, current) = measure.read_wrdata(folder / "mod_dc.txt", 3)
 
 # last 512 decisions, after start-up
-ends = measure.sample_ends(time, latch, vdd, SAMPLES)
+ends = measure.sample_ends(time, latch, vdd, SAMPLES + 1)
 bits = measure.bitstream(time, dout, latch, vdd, start=ends[0] - 1e-9)
-figures = measure.dc_figures(bits[-SAMPLES:], vin)
+if bits.size < SAMPLES:
+    sys.exit(f"Error: {bits.size} decisions, {SAMPLES} needed")
+bits = bits[-SAMPLES:]
+figures = measure.dc_figures(bits, vin)
+glitches = measure.glitches(time, dout, latch, vdd, start=ends[0] - 1e-9)
 
 # ngspice gives the current into the source's positive node
 power = measure.average_power(time, -current, vdd, ends[0], ends[-1], BENCH_CURRENT)
 
-print(f"ones = {int(bits[-SAMPLES:].sum())}")
+print(f"ones = {int(bits.sum())}")
+print(f"dout_glitches = {glitches}")
 print(f"vout_v = {figures['vout_v']:.9f}")
 print(f"offset_uv = {figures['offset_uv']:.3f}")
 print(f"error_pct_fs = {figures['error_pct_fs']:.5f}")

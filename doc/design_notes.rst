@@ -86,3 +86,37 @@ replaced the kit's default of one square of diffusion resistance. The pm_deg
 of int1 moved from 99.69 to 99.20 degrees at tt. The script now keeps the
 symbol's defaults unless the draft sets them, and every leaf was redrawn.
 clockgen, dacdrv and comparator set nrd=0 nrs=0 on purpose, as drafted.
+
+2. Whole modulator at typical
+=============================
+
+FUNCTION_TABLE
+
+3. Offset extraction checks
+===========================
+
+The offset of int1 is fitted step by step, with the DAC step and the
+finite-gain leak as free terms, so that neither can pose as offset. The
+nominal int1_offset runs below are schematic runs at tt with the chopper
+running, from the offset_nominal row of signoff/rhoven.toml.
+
+The following table gives the nominal offset for both DAC patterns and both
+solver tolerances.
+
+==========  =======  ==========  ============
+Pattern     reltol   offset_uv   mean out1
+==========  =======  ==========  ============
++--+        1e-3     -1.73       3.44 mV
+-++-        1e-3     0.89        -3.43 mV
++--+        1e-4     0.15        3.45 mV
+==========  =======  ==========  ============
+
+The two patterns agree within 2.6 uV and both read within ±20 uV. The two
+tolerances agree within 1.9 uV, inside the 10 uV that the offset rows can
+bear. The run at reltol 1e-4 took 1178 s on one thread against about 420 s at
+1e-3, so the benches keep the default tolerance.
+
+4. CPU time
+===========
+
+CPU_TABLE

@@ -60,20 +60,42 @@ def crossings(time, wave, level, rising):
 # ------------------------------------------------------------------------------
 
 def bitstream(time, dout, latch, vdd, start=0.0):
-    """The decision of each sample, read from dout at each falling edge of latch.
+    """The decision of each sample, read from dout in the middle of p2.
 
-    dout is valid from the decision in the middle of p1 through p2, and latch
-    falls at the start of p2, so every falling edge after start holds one bit.
+    latch falls at the start of p2, and the DAC selects close a few ns later
+    on the held bit, so dout a quarter sample after each falling edge of
+    latch is the bit that the loop used. A read past the end of the run is
+    dropped.
     """
-    edges = crossings(time, latch, THRESHOLD * vdd, rising=False)
-    edges = edges[edges > start]
-    if edges.size == 0:
-        raise BadWaveform("latch never falls")
-    level = np.interp(edges, time, dout)
+    _, reads = read_times(time, latch, vdd, start)
+    return (_decided(time, dout, reads, vdd) > THRESHOLD * vdd).astype(int)
+
+
+def glitches(time, dout, latch, vdd, start=0.0):
+    """Decisions at which dout, read as latch falls, is not yet the bit that p2 uses."""
+    falls, reads = read_times(time, latch, vdd, start)
+    early = np.interp(falls, time, dout)
+    used = _decided(time, dout, reads, vdd) > THRESHOLD * vdd
+    wrong = (np.abs(early - THRESHOLD * vdd) < 0.25 * vdd) | ((early > THRESHOLD * vdd) != used)
+    return int(np.count_nonzero(wrong))
+
+
+def read_times(time, latch, vdd, start):
+    falls = crossings(time, latch, THRESHOLD * vdd, rising=False)
+    falls = falls[falls > start]
+    if falls.size < 2:
+        raise BadWaveform("latch falls fewer than twice")
+    reads = falls + np.median(np.diff(falls)) / 4
+    inside = reads <= time[-1]
+    return falls[inside], reads[inside]
+
+
+def _decided(time, dout, reads, vdd):
+    level = np.interp(reads, time, dout)
     undecided = np.abs(level - THRESHOLD * vdd) < 0.25 * vdd
     if undecided.any():
         raise BadWaveform(f"dout between the rails at {np.count_nonzero(undecided)} decisions")
-    return (level > THRESHOLD * vdd).astype(int)
+    return level
 
 
 def dc_figures(bits, vin):

@@ -39,16 +39,26 @@ def leaky_run(leak, offset, pattern, start=0.3, a1=0.25):
 # Bitstream and DC figures
 # ------------------------------------------------------------------------------
 
-def test_bits_are_read_at_the_falling_edge_of_latch():
+def test_bits_are_those_held_through_p2():
     bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
     time, dout, latch = clocked_waveforms(bits)
     assert list(measure.bitstream(time, dout, latch, VDD)) == bits
 
 
-def test_rising_edge_would_read_the_previous_bit():
+def test_bits_are_read_in_the_middle_of_p2():
+    time, dout, latch = clocked_waveforms([1, 0, 1, 0], points=400)
+    falls, reads = measure.read_times(time, latch, VDD, 0.0)
+    assert falls == pytest.approx([(2 * k + 1) * PERIOD for k in range(4)], abs=5e-9)
+    assert reads == pytest.approx(falls + PERIOD / 2, abs=5e-9)
+
+
+def test_a_glitch_as_latch_falls_is_counted_and_not_read():
     bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
-    time, dout, latch = clocked_waveforms(bits)
-    assert list(measure.bitstream(time, dout, VDD - latch, VDD))[1:] != bits[1:]
+    time, dout, latch = clocked_waveforms(bits, points=400)
+    fall = 7 * PERIOD
+    dout[(time > fall - 12e-9) & (time < fall + 1e-9)] = 0.0
+    assert measure.glitches(time, dout, latch, VDD) == 1
+    assert list(measure.bitstream(time, dout, latch, VDD)) == bits
 
 
 def test_dout_between_rails_fails():
