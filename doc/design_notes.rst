@@ -42,7 +42,8 @@ folding-source widths were trimmed until cmfb sits within 0.4 mV of vbn at tt.
 
 With 1 F injection capacitors the common-mode loop of int1_ac showed numerical
 noise from 300 Hz to 100 kHz and an unwrapped phase of -1165 degrees. The
-injection capacitors are now 1 mF, which is still far below any loop pole.
+injection capacitors are now 1 mF, still a short circuit beside the 1 TH
+inductors from 1 Hz, where the sweep starts.
 
 1.3 int2
 --------
@@ -78,7 +79,34 @@ cap, and their DC figures (section 2) show a working loop, but the decisions
 on small int2 outputs there may be set by the solver. This is open until
 the model's noise figures are compared with a run at trtol = 1.
 
-1.6 Schematic drafting
+1.6 int1 benches
+----------------
+
+In the first CI run, 2 of 20 mismatch samples of int1_offset and int1_gain
+failed their run with a mean out1 of about 200 mV. The DAC pattern counter
+stepped on latch and had already counted a p2 that the clock generator gave
+while the supply ramped, so the pattern started one DAC step away from the
+integrator's start. The counter now counts the end of each p2, is held in
+reset until the first clock edge, and both bit lines stay low until then, so
+that no DAC charge moves while the clocks start. A 60 us rerun of sample 10
+gives states of 1.5, -200.6, 1.6 and 199.3 mV, a mean near zero.
+
+1.7 Bit read point and dout glitch
+----------------------------------
+
+The mod_dc post script first read dout as latch fell. At ss_cold with zero
+input, dout flips for about 12 ns just before latch falls at 4 of 512
+decisions, and once at +0.4 V, so the run failed with dout between the rails.
+dout returns to the decided bit as latch falls, before the DAC selects close,
+so the loop integrates the right bit. The post script now reads the bit a
+quarter sample after latch falls, where p2 uses it, and counts the decisions
+at which the value as latch falls differs. The count is held to zero by the
+project row dout_settled, which is open at ss_cold. The cause is not found
+yet. The glitch starts at the clock edge that opens p1, while the StrongARM is
+still in its evaluation phase, which points to a decision that was not fully
+regenerated under the 20 ns time step cap.
+
+1.8 Schematic drafting
 ----------------------
 
 The first version of tools/spice2sch.py wrote nrd=0 nrs=0 on every MOS, which
@@ -90,7 +118,33 @@ clockgen, dacdrv and comparator set nrd=0 nrs=0 on purpose, as drafted.
 2. Whole modulator at typical
 =============================
 
-FUNCTION_TABLE
+The whole modulator converts at every corner. The figures below come from the
+mod_dc runs of the clean-clone CI run of 20 December 2026 (schematic
+netlists, 512 samples after a supply ramp, sinc3 word over samples 130 to
+511).
+
+The following table gives the decimated DC error at each input and corner.
+
+=========  =========  ==============  =============  =============
+Corner     vin (V)    vout (V)        error (%FS)    power (uW)
+=========  =========  ==============  =============  =============
+tt         -0.6       -0.599891       0.0136         88.28
+tt         -0.4       -0.399957       0.0053         88.40
+tt         0          -0.0000046      -0.0006        88.17
+tt         +0.4       0.399954        -0.0057        88.25
+tt         +0.6       0.599860        -0.0175        88.40
+ss_cold    -0.4       -0.399860       0.0176         79.92
+ss_cold    0          -0.0000122      -0.0015        80.10
+ss_cold    +0.4       0.399844        -0.0196        79.86
+ff_hot     -0.4       -0.399912       0.0110         100.77
+ff_hot     0          -0.0000084      -0.0011        100.91
+ff_hot     +0.4       0.399928        -0.0090        100.77
+=========  =========  ==============  =============  =============
+
+The offset at zero input is -4.6 uV at tt, -12.2 uV at ss_cold and -8.4 uV at
+ff_hot. The error follows a gain error of about -0.03%, close to the 1/A0 that
+the finite gain of ota1 adds to the DC transfer. Power includes the bench bias current
+times vdd.
 
 3. Offset extraction checks
 ===========================
@@ -98,25 +152,81 @@ FUNCTION_TABLE
 The offset of int1 is fitted step by step, with the DAC step and the
 finite-gain leak as free terms, so that neither can pose as offset. The
 nominal int1_offset runs below are schematic runs at tt with the chopper
-running, from the offset_nominal row of signoff/rhoven.toml.
+running, from the offset_nominal row of signoff/rhoven.toml. The first three
+were made with the first version of the bench, whose pattern counter stepped
+on latch (section 1.6). The last two come from the clean-clone CI run with
+the present bench.
 
 The following table gives the nominal offset for both DAC patterns and both
 solver tolerances.
 
-==========  =======  ==========  ============
-Pattern     reltol   offset_uv   mean out1
-==========  =======  ==========  ============
-+--+        1e-3     -1.73       3.44 mV
--++-        1e-3     0.89        -3.43 mV
-+--+        1e-4     0.15        3.45 mV
-==========  =======  ==========  ============
+==========  =======  ===========  ==========  ============
+Pattern     reltol   Bench        offset_uv   mean out1
+==========  =======  ===========  ==========  ============
++--+        1e-3     first        -1.73       3.44 mV
+-++-        1e-3     first        0.89        -3.43 mV
++--+        1e-4     first        0.15        3.45 mV
++--+        1e-3     present      0.29        0.007 mV
+-++-        1e-3     present      0.10        -0.007 mV
+==========  =======  ===========  ==========  ============
 
-The two patterns agree within 2.6 uV and both read within ±20 uV. The two
-tolerances agree within 1.9 uV, inside the 10 uV that the offset rows can
-bear. The run at reltol 1e-4 took 1178 s on one thread against about 420 s at
-1e-3, so the benches keep the default tolerance.
+The two patterns agree within 2.6 uV and read within ±20 uV in both
+versions. The two tolerances agree within 1.9 uV, inside the 10 uV that the
+offset rows can bear. The run at reltol 1e-4 took 1178 s on one thread
+against about 420 s at 1e-3, so the benches keep the default tolerance. The
+comparison at reltol 1e-4 was not repeated with the present bench.
 
 4. CPU time
 ===========
 
-CPU_TABLE
+The clean-clone CI run of 20 December 2026 took 3970 s on 8 cores, 66
+minutes, of which the spec check took 3963 s. An earlier whole run took 85
+minutes while other simulations shared the machine. Either is more than twice
+the 30 minutes that CI aims at. A 512-sample mod_dc run took 1322 s at tt with
+two runs side by side, and 1449 to 1615 s at every corner, ss_cold included,
+with eight side by side, so the cores do not scale linearly.
+
+The following table gives the time of each bench in the clean-clone run,
+from the time stamps of its deck and log.
+
+=================  ======  ===============  ===========
+Bench              Runs    Each (s)         Sum (min)
+=================  ======  ===============  ===========
+mod_dc             11      1449 to 1615     285
+int1_offset        22      385 to 510       164
+int1_gain          20      107 to 147       40
+comparator_tran    3       50 to 71         3
+clockgen_tran      3       12 to 15         1
+int1_ac            6       1 to 2           under 1
+int2_ac            6       1 to 2           under 1
+=================  ======  ===============  ===========
+
+The planted fault reran int1_ac in 4 s. A run of mod_dc has about 390 time
+points a sample, set by about 30 edge clusters, so the 20 ns cap costs little,
+and a 100 ns cap saved only 28% in a 70 us trial. int1_offset carries int2 as
+its load, which costs about 11% in a 60 us trial. The budget of the plan is
+therefore reset to about 66 minutes of CI on 8 cores. A machine with 2 cores
+would take about four times as long, past the 120-minute limit of CI, so the
+model and agree work must first bring the long runs down.
+
+5. Open problems
+================
+
+The first cut leaves these problems open. Each is also on signoff/pending.
+
+- clockgen has 97 devices against the 80 of its budget. Removing the latch
+  keepers and the delay capacitors would reach 80 at some cost in margin at
+  ff_hot.
+- The 3 ns delays of clockgen spread from 1.7 ns at ff_hot to 6.9 ns at
+  ss_cold, because they come from short-channel PMOS devices.
+- The p1 top-plate and vcm switches of int1_sc are 5.6 kOhm at tt and
+  24 kOhm at ss_cold. The offset budget assumes about 30 kOhm, and a longer
+  channel would add charge.
+- The SC CMFB of int2 leaves the output common mode 4 mV low at tt, 7 to
+  10 mV high at ss_cold and 17 to 24 mV low at ff_hot in a bench-clocked
+  transient. int2_ac cannot show it, since its servo forces the common mode.
+- The upper output limit of ota2 is estimated at 1.17 V at ss_cold, below the
+  1.25 V that 0.75 of full scale needs.
+- The chopped offset of int1 in mismatch is 295 uV at 3 sigma, against
+  the 80 uV of chopped residual in the budget.
+- At ss_cold dout is not settled as latch falls at 4 of 512 decisions.

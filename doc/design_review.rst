@@ -53,14 +53,17 @@ and the test or run that covers it. A row whose run is not built yet says so.
      - minor
      - Random terms add by root-sum-square, p1 top-plate and vcm switches
        sized near 30 kOhm, 3 sigma target 160 uV.
-     - offset_mismatch (int1_offset, 20 samples)
+     - offset_mismatch (int1_offset, 20 samples, open at 295 uV);
+       the run with only the switches mismatched is not built yet
    * - R5
      - With p2d and p2 opening together, a DAC switch opening first sends
        about 3 fC through Cdac into Cint, a 0.2% gain error that depends on
        the driver's delay.
      - minor
      - p2d opens 3 ns before p2 and the DAC selects.
-     - clockgen_tran (p2d_lead_ns), int1_gain at tt
+     - clockgen_tran (row clock_p2d_lead, 1.8 ns at ff_hot), int1_gain
+       in mismatch at tt; the run with the dacdrv delay moved by 1 ns is not
+       built yet
    * - R6
      - Holding the chopper needed sources between clockgen and ota1, and
        the held offset reads near zero without mismatch.
@@ -75,7 +78,9 @@ and the test or run that covers it. A row whose run is not built yet says so.
      - serious
      - Rows ota1_pm_hold and ota2_pm_hold, AC benches in both phases.
      - int1_ac and int2_ac (pm_hold_deg) at every corner and both
-       temperature ends
+       temperature ends: at least 83.6 degrees for int1 and 72.2 for int2.
+       A transient of int1 with bench clocks showed 1.1% overshoot after the
+       chop; that run is not part of CI
    * - R8
      - With the switches held, the summing nodes and cmfb see only
        capacitors and gates, so the AC benches had no operating point.

@@ -28,7 +28,38 @@ wrappers int1, int2 and modulator.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists of the leaves (no
+layout is drawn yet), in the clean-clone CI run of 20 December 2026. Rows
+marked open are on signoff/pending.
+
+The following table gives each row of the specification with its figure.
+
+| Row | Limit | Figure | Source | State |
+|---|---|---|---|---|
+| offset | within ±200 uV | -4.6 uV tt, -12.2 uV ss_cold, -8.4 uV ff_hot | mod_dc, schematic | met |
+| offset_mismatch | 3 sigma within ±200 uV | 295 uV (20 samples at tt) | int1_offset, schematic | open |
+| gain_error | 3 sigma within ±0.5% | 0.035% (20 samples at tt) | int1_gain, schematic | met |
+| ota1_gain | at least 60 dB | 72.4 to 74.2 dB | int1_ac, schematic | met |
+| ota1_pm | at least 60 deg | 95.0 to 136.5 deg | int1_ac, schematic | met |
+| ota1_pm_hold | at least 45 deg | 83.6 to 88.5 deg | int1_ac, schematic | met |
+| ota1_cm_pm | at least 45 deg | 88.3 to 88.7 deg | int1_ac, schematic | met |
+| ota2_pm | at least 60 deg | 98.2 to 134.6 deg | int2_ac, schematic | met |
+| ota2_pm_hold | at least 45 deg | 72.2 to 75.2 deg | int2_ac, schematic | met |
+| ota2_cm_pm | at least 45 deg | 79.1 to 80.4 deg | int2_ac, schematic | met |
+| power | at most 150 uW at tt | 88.2 uW | mod_dc, schematic | met |
+| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.018 to 0.014 %FS | mod_dc, schematic | met |
+| function | within ±0.5 %FS at ±0.4 V | -0.020 to 0.018 %FS | mod_dc, schematic | met |
+| noise | at most 20 uVrms | not run | model, not built | open |
+| sndr | at least 78 dB | not run | model, not built | open |
+| agreement | within 0.1 %FS | not run | agree, not built | open |
+| decimator rows | | not run | decimator, not built | open |
+
+The project adds rows for the clock generator and the comparator, met at
+every corner: the p1 to p2 gap is 8.5 to 14.6 ns (at least 5), the chopper
+opens its output side 1.7 to 5.7 ns after its input side and closes the new
+state 3.6 to 5.1 ns later, no chopper edge occurs while chop_en is low, and
+the comparator decides on 1 mV in 0.9 to 1.8 ns. At ss_cold, dout is not yet
+settled as latch falls at 4 of 512 decisions (row dout_settled, open).
 
 ## 3. Use
 
