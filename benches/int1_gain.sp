@@ -37,11 +37,10 @@ xint2 vdd 0 out1p out1n vcm vrefp vrefn out2p out2n vbn vbp vbcn vbcp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb int2
 xdac vdd 0 bit bitb p2 dacp dacpb dacn dacnb dacdrv
 
-* counter of p2 phases, stepped as each ends, so that it starts with the first integration:
-* 8 samples of +--+ at zero input, 8 at +0.8 V with bit 1,
-* 8 at -0.8 V with bit 0, then +--+ at zero input again
-* Both bit lines stay low until the first clock edge, so that no DAC charge moves while
-* the clocks start, and the counter is held until then.
+* counter of p2 phases, stepped as each ends: 8 samples of +--+ at zero input, 8 at +0.8 V
+* with bit 1, 8 at -0.8 V with bit 0, then +--+ at zero input again. The counter is held in
+* reset and both bit lines stay low until the first clock edge, so that no DAC charge moves
+* while the clocks start and the sequence begins with the first clocked integration.
 vrun run 0 pwl(0 0 {ramp + 2.5*period} 0 {ramp + 2.5*period + 1n} 1)
 aadc [p2] [dp2] p2_adc
 a0 dq0b dp2b null dstop dq0 dq0b toggle
