@@ -38,6 +38,7 @@ cc1d  ch1d  0 0.1p
 cc1db ch1db 0 0.1p
 clatch latch 0 50f
 
+.options klu
 .tran 20n {tstop} 0 20n
 
 .control

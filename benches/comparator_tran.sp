@@ -26,9 +26,10 @@ xcomp vdd 0 inp inn latch q qb comparator
 cq  q  0 10f
 cqb qb 0 10f
 
-* Steps are capped at 20 ps because the regenerating latch, taken in coarse steps
-* at default tolerances, resolves 1 mV (and even 20 mV) the wrong way.
-.tran 10p {tstop} 0 20p
+* Solver settings of the modulator benches, so that this bench shows that they resolve
+* 1 mV. With the default charge tolerance the latch decides 1 mV the wrong way.
+.options klu trtol=1 chgtol=3e-15
+.tran 20n {tstop} 0 100n
 
 .control
 save v(vdd) v(latch) v(q) v(qb)
@@ -40,8 +41,9 @@ let last = length(time) - 1
 let half = v(vdd)[last]/2
 
 * decisions 3 (+) and 4 (-) follow opposite ones, so q or qb rises at each
-let t3 = ramp + 2.5*period
-let t4 = ramp + 3.5*period
+* searches start a quarter period early, because a crossing right at td is missed
+let t3 = ramp + 2.25*period
+let t4 = ramp + 3.25*period
 let latch_pos = -1
 let latch_neg = -1
 let q_rise = -1

@@ -37,49 +37,54 @@ xint2 vdd 0 out1p out1n vcm vrefp vrefn out2p out2n vbn vbp vbcn vbcp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb int2
 xdac vdd 0 bit bitb p2 dacp dacpb dacn dacnb dacdrv
 
-* counter of p2 phases, stepped as each ends: 8 samples of +--+ at zero input, 8 at +0.8 V
-* with bit 1, 8 at -0.8 V with bit 0, then +--+ at zero input again. The counter is held in
-* reset and both bit lines stay low until the first clock edge, so that no DAC charge moves
-* while the clocks start and the sequence begins with the first clocked integration.
-vrun run 0 pwl(0 0 {ramp + 2.5*period} 0 {ramp + 2.5*period + 1n} 1)
-aadc [p2] [dp2] p2_adc
-a0 dq0b dp2b null dstop dq0 dq0b toggle
-aend dp2 dp2b inverter
-arun [run] [drun] run_adc
-astop drun dstop inverter
-a1 dq1b dq0b null dstop dq1 dq1b toggle
-a2 dq2b dq1b null dstop dq2 dq2b toggle
-a3 dq3b dq2b null dstop dq3 dq3b toggle
-a4 dq4b dq3b null dstop dq4 dq4b toggle
-axn [dq0 dq1] dpattern pattern_gate
-aup [dq3 dq4b] dup and_gate
-adn [dq4 dq3b] ddown and_gate
-adac [dpattern dup ddown] [apattern aup adown] bit_dac
-.model p2_adc adc_bridge(in_low='0.4*vdd' in_high='0.6*vdd')
-.model inverter d_inverter
-.model run_adc adc_bridge(in_low=0.3 in_high=0.7)
-.model toggle d_dff(ic=0)
-.model pattern_gate d_xnor
-.model and_gate d_and
-.model bit_dac dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
-bbit bit_src 0 v = {vdd}*v(run)*((1 - v(aup) - v(adown))*v(apattern) + v(aup))
+* 8 samples of +--+ at zero input, 8 at +0.8 V with bit 1, 8 at -0.8 V with bit 0, then +--+
+* at zero input again. The bit steps in the middle of p1. Both bit lines stay low until the
+* middle of the first p1, so that no DAC charge moves while the clocks start.
+.param shift=0 start='ramp + (2.5 + shift)*period' cycle='2*period'
+vbit bit_src 0 pwl(0 0 {start} 0 {start + 1n} {vdd} {start + cycle} {vdd} {start + cycle + 1n} 0
++ {start + 3*cycle} 0 {start + 3*cycle + 1n} {vdd} {start + 5*cycle} {vdd} {start + 5*cycle + 1n} 0
++ {start + 7*cycle} 0 {start + 7*cycle + 1n} {vdd} {start + 16*cycle} {vdd} {start + 16*cycle + 1n} 0
++ {start + 24*cycle} 0 {start + 24*cycle + 1n} {vdd} {start + 25*cycle} {vdd} {start + 25*cycle + 1n} 0
++ {start + 27*cycle} 0 {start + 27*cycle + 1n} {vdd})
 rbit bit_src bit 1k
-bbitb bitb_src 0 v = {vdd}*v(run) - v(bit_src)
+vbitb bitb_src 0 pwl(0 0 {start} 0 {start + 1n} 0 {start + cycle} 0 {start + cycle + 1n} {vdd}
++ {start + 3*cycle} {vdd} {start + 3*cycle + 1n} 0 {start + 5*cycle} 0 {start + 5*cycle + 1n} {vdd}
++ {start + 7*cycle} {vdd} {start + 7*cycle + 1n} 0 {start + 16*cycle} 0 {start + 16*cycle + 1n} {vdd}
++ {start + 24*cycle} {vdd} {start + 24*cycle + 1n} 0 {start + 25*cycle} 0 {start + 25*cycle + 1n} {vdd}
++ {start + 27*cycle} {vdd} {start + 27*cycle + 1n} 0)
 rbitb bitb_src bitb 1k
 
-* full-scale input, +-0.4 V per side about vcm
-binp vinp_src 0 v = min(time/{ramp}, 1)*0.9 + 0.4*(v(aup) - v(adown))
+* markers of the full-scale samples, read by the post script
+vup up 0 pwl(0 0 {start + 8*cycle} 0 {start + 8*cycle + 1n} 1 {start + 16*cycle} 1 {start + 16*cycle + 1n} 0)
+vdown down 0 pwl(0 0 {start + 16*cycle} 0 {start + 16*cycle + 1n} 1 {start + 24*cycle} 1 {start + 24*cycle + 1n} 0)
+
+* full-scale input, +-0.4 V per side about vcm. It steps in the middle of p2, while Cs is
+* held at vcm, so that p1 samples a settled input.
+vinp vinp_src 0 pwl(0 0 {ramp} 0.9 {start + 8*cycle - period} 0.9 {start + 8*cycle - period + 1n} 1.3
++ {start + 16*cycle - period} 1.3 {start + 16*cycle - period + 1n} 0.5 {start + 24*cycle - period} 0.5 {start + 24*cycle - period + 1n} 0.9)
 rinp vinp_src vinp 1k
-binn vinn_src 0 v = min(time/{ramp}, 1)*0.9 - 0.4*(v(aup) - v(adown))
+vinn vinn_src 0 pwl(0 0 {ramp} 0.9 {start + 8*cycle - period} 0.9 {start + 8*cycle - period + 1n} 0.5
++ {start + 16*cycle - period} 0.5 {start + 16*cycle - period + 1n} 1.3 {start + 24*cycle - period} 1.3 {start + 24*cycle - period + 1n} 0.9)
 rinn vinn_src vinn 1k
 
+.options klu
 .tran 20n {tstop} 0 20n
 
 .control
-save v(out1p) v(out1n) v(latch) v(aup) v(adown)
+save v(out1p) v(out1n) v(latch) v(up) v(down) v(p1) v(vdd)
+
+* The divider may start in either phase. A first run to the middle of the first clocked
+* period finds it, and the bit lines move by one period when p1 is not high there.
+tran 20n 15u 0 20n
+meas tran first_p1 find v(p1) at=15u
+meas tran first_vdd find v(vdd) at=15u
+if first_p1 < first_vdd/2
+  alterparam shift=1
+end
+reset
 run
 let x1 = v(out1p) - v(out1n)
-wrdata int1_gain.txt x1 v(latch) v(aup) v(adown)
+wrdata int1_gain.txt x1 v(latch) v(up) v(down)
 .endc
 
 .end

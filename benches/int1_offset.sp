@@ -8,7 +8,7 @@
 
 .param flip=0
 .param ramp=10u period='1/512k'
-.param tstop='ramp + 4*period + 2*period*(32 + 64 + 2)'
+.param tstop='ramp + 4*period + 2*period*(8 + 64 + 2)'
 
 * supply, references and bias
 vsupply vdd_src 0 pwl(0 0 {ramp} {vdd})
@@ -42,33 +42,34 @@ xint2 vdd 0 out1p out1n vcm vrefp vrefn out2p out2n vbn vbp vbcn vbcp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb int2
 xdac vdd 0 bit bitb p2 dacp dacpb dacn dacnb dacdrv
 
-* DAC pattern +--+ (or -++- with flip=1), stepped as each p2 ends. The counter is held in
-* reset and both bit lines stay low until the first clock edge, so that no DAC charge moves
-* while the clocks start and the pattern begins with the first clocked integration.
-vrun run 0 pwl(0 0 {ramp + 2.5*period} 0 {ramp + 2.5*period + 1n} 1)
-aadc [p2] [dp2] p2_adc
-a0 dq0b dp2b null dstop dq0 dq0b toggle
-aend dp2 dp2b inverter
-arun [run] [drun] run_adc
-astop drun dstop inverter
-a1 dq1b dq0b null dstop dq1 dq1b toggle
-axn [dq0 dq1] dpattern pattern_gate
-adac [dpattern] [apattern] bit_dac
-.model p2_adc adc_bridge(in_low='0.4*vdd' in_high='0.6*vdd')
-.model inverter d_inverter
-.model run_adc adc_bridge(in_low=0.3 in_high=0.7)
-.model toggle d_dff(ic=0)
-.model pattern_gate d_xnor
-.model bit_dac dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
-bbit bit_src 0 v = {vdd}*v(run)*abs({flip} - v(apattern))
+* DAC pattern +--+ (or -++- with flip=1), stepped in the middle of p1 and read in p2. Both bit
+* lines stay low until the middle of the first p1, so that no DAC charge moves while the clocks
+* start.
+.param shift=0 start='ramp + (2.5 + shift)*period' cycle='2*period'
+vbit bit_src 0 pwl(0 0 {start} 0 {start + 1n} {vdd*(1 - flip)} {start + cycle} {vdd*(1 - flip)} {start + cycle + 1n} {vdd*flip}
++ {start + 3*cycle} {vdd*flip} {start + 3*cycle + 1n} {vdd*(1 - flip)} {start + 5*cycle} {vdd*(1 - flip)} {start + 5*cycle + 1n} {vdd*flip})
++ r={start + cycle + 1n}
 rbit bit_src bit 1k
-bbitb bitb_src 0 v = {vdd}*v(run) - v(bit_src)
+vbitb bitb_src 0 pwl(0 0 {start} 0 {start + 1n} {vdd*flip} {start + cycle} {vdd*flip} {start + cycle + 1n} {vdd*(1 - flip)}
++ {start + 3*cycle} {vdd*(1 - flip)} {start + 3*cycle + 1n} {vdd*flip} {start + 5*cycle} {vdd*flip} {start + 5*cycle + 1n} {vdd*(1 - flip)})
++ r={start + cycle + 1n}
 rbitb bitb_src bitb 1k
 
+.options klu
 .tran 20n {tstop} 0 20n
 
 .control
-save v(out1p) v(out1n) v(latch) v(bit)
+save v(out1p) v(out1n) v(latch) v(bit) v(p1) v(vdd)
+
+* The divider may start in either phase. A first run to the middle of the first clocked
+* period finds it, and the bit lines move by one period when p1 is not high there.
+tran 20n 15u 0 20n
+meas tran first_p1 find v(p1) at=15u
+meas tran first_vdd find v(vdd) at=15u
+if first_p1 < first_vdd/2
+  alterparam shift=1
+end
+reset
 run
 let x1 = v(out1p) - v(out1n)
 wrdata int1_offset.txt x1 v(latch) v(bit)

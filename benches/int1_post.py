@@ -14,6 +14,9 @@ from model import measure  # noqa: E402
 
 WINDOW = 64
 MEAN_LIMIT = 10e-3
+HELD_WINDOW = 16
+HELD_RESIDUAL_LIMIT = 50e-6
+HELD_SWING_LIMIT = 0.3
 # x1 is read just before p1 opens, so that the next phase's charge is not in it
 EARLY = 20e-9
 
@@ -36,6 +39,21 @@ if bench == "offset":
     pattern = np.where(np.interp(ends, time, bit) > vdd / 2, 1, -1)[:-1]
     check_mean(states)
     print(f"offset_uv = {measure.integrator_offset(states, pattern) * 1e6:.3f}")
+
+elif bench == "held":
+    time, (x1, latch, bit) = measure.read_wrdata(folder / "int1_held.txt", 3)
+    ends = measure.sample_ends(time, latch, vdd, HELD_WINDOW + 1) - EARLY
+    states = np.interp(ends, time, x1)
+    pattern = np.where(np.interp(ends, time, bit) > vdd / 2, 1, -1)[:-1]
+    offset, leak, residual = measure.integrator_fit(states, pattern)
+    peak = float(np.max(np.abs(states)))
+    print(f"peak_out1_mv = {peak * 1e3:.3f}")
+    print(f"fit_residual_uv = {residual * 1e6:.3f}")
+    if peak > HELD_SWING_LIMIT:
+        sys.exit(f"Error: differential out1 reaches {peak * 1e3:.0f} mV, over {HELD_SWING_LIMIT * 1e3:.0f} mV")
+    if residual > HELD_RESIDUAL_LIMIT:
+        sys.exit(f"Error: fit residual is {residual * 1e6:.1f} uV, over {HELD_RESIDUAL_LIMIT * 1e6:.0f} uV")
+    print(f"offset_uv = {offset * 1e6:.3f}")
 
 elif bench == "gain":
     time, (x1, latch, up, down) = measure.read_wrdata(folder / "int1_gain.txt", 4)

@@ -35,12 +35,17 @@ rchop chop_src chop_en 1k
 xmod vdd 0 vinp vinn vrefp vrefn vcm ibias clk chop_en dout modulator
 cload dout 0 20f
 
-.tran 20n {tstop} 0 20n
+* The default charge tolerance (1e-14 C) lets the solver step over the regeneration of the
+* comparator's femtofarad nodes and decide wrongly on inputs of several mV, so it is cut
+* to 3e-15 C, and trtol to 1. KLU gives the same decisions as Sparse in less time.
+.options klu trtol=1 chgtol=3e-15
+.tran 20n {tstop} 0 100n
 
 .control
-save v(dout) v(xmod.latch) i(vsupply)
+save v(dout) v(xmod.latch) i(vsupply) v(xmod.out2p) v(xmod.out2n)
 run
-wrdata mod_dc.txt v(dout) v(xmod.latch) i(vsupply)
+let x2 = v(xmod.out2p) - v(xmod.out2n)
+wrdata mod_dc.txt v(dout) v(xmod.latch) i(vsupply) x2
 .endc
 
 .end

@@ -17,7 +17,7 @@ folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 vin = float(os.environ["SIGNOFF_VIN"])
 
-time, (dout, latch, current) = measure.read_wrdata(folder / "mod_dc.txt", 3)
+time, (dout, latch, current, x2) = measure.read_wrdata(folder / "mod_dc.txt", 4)
 
 # last 512 decisions, after start-up
 ends = measure.sample_ends(time, latch, vdd, SAMPLES + 1)
@@ -27,13 +27,16 @@ if bits.size < SAMPLES:
 bits = bits[-SAMPLES:]
 figures = measure.dc_figures(bits, vin)
 glitches = measure.glitches(time, dout, latch, vdd, start=ends[0] - 1e-9)
+wrong = measure.wrong_decisions(time, x2, dout, latch, vdd, start=ends[0] - 1e-9)
 
 # ngspice gives the current into the source's positive node
 power = measure.average_power(time, -current, vdd, ends[0], ends[-1], BENCH_CURRENT)
 
 print(f"ones = {int(bits.sum())}")
 print(f"dout_glitches = {glitches}")
+print(f"wrong_decisions = {wrong}")
 print(f"vout_v = {figures['vout_v']:.9f}")
 print(f"offset_uv = {figures['offset_uv']:.3f}")
+print(f"error_uv = {(figures['vout_v'] - vin) * 1e6:.3f}")
 print(f"error_pct_fs = {figures['error_pct_fs']:.5f}")
 print(f"power_uw = {power * 1e6:.3f}")

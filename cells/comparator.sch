@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: first drafted from comparator.spice by tools/spice2sch.py, kept in xschem since} 0 -260 0 0 0.4 0.4 {}
+T {comparator} 0 -260 0 0 0.4 0.4 {}
 C {iopin.sym} 0 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} 0 30 0 0 {name=p1 lab=vss}
 C {iopin.sym} 0 60 0 0 {name=p2 lab=inp}

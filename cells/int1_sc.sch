@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {int1_sc: first drafted from int1_sc.spice by tools/spice2sch.py, kept in xschem since} 0 -260 0 0 0.4 0.4 {}
+T {int1_sc} 0 -260 0 0 0.4 0.4 {}
 C {iopin.sym} 0 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} 0 30 0 0 {name=p1 lab=vss}
 C {iopin.sym} 0 60 0 0 {name=p2 lab=vinp}
@@ -32,10 +32,10 @@ C {iopin.sym} 0 660 0 0 {name=p22 lab=dacp}
 C {iopin.sym} 0 690 0 0 {name=p23 lab=dacpb}
 C {iopin.sym} 0 720 0 0 {name=p24 lab=dacn}
 C {iopin.sym} 0 750 0 0 {name=p25 lab=dacnb}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Mt1pn L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {near 30 kOhm at ss_cold, low charge} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 140 0 0 {name=Mt2pn L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {settles 4 pF in p2} 460 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Mt1pn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {minimum gate, low charge mismatch} 460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 140 0 0 {name=Mt2pn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {minimum gate, low charge mismatch} 460 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 280 0 0 {name=Mb1pn L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {input swing, settles Cs} 460 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 420 0 0 {name=Mb2pn L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -44,10 +44,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 560 0 0 {name=Md1pn L=0.15 W=1 nf=1 ad=0.
 T {resets Cdac} 460 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=Mrpdacp L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 model=nfet_01v8 spiceprefix=X}
 T {0.5 V reference, single nfet} 460 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 840 0 0 {name=Mt1nn L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {near 30 kOhm at ss_cold, low charge} 460 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 980 0 0 {name=Mt2nn L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {settles 4 pF in p2} 460 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 840 0 0 {name=Mt1nn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {minimum gate, low charge mismatch} 460 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 980 0 0 {name=Mt2nn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {minimum gate, low charge mismatch} 460 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1120 0 0 {name=Mb1nn L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {input swing, settles Cs} 460 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1260 0 0 {name=Mb2nn L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -88,10 +88,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 280 0 0 {name=Mrp1nvn L=0.15 W=0.42 nf=1
 T {minimum, low charge} 1300 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 420 0 0 {name=Mrp1nrn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {minimum, low charge} 1300 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 0 0 0 {name=Mt1pp L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {near 30 kOhm at ss_cold, low charge} 1720 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 140 0 0 {name=Mt2pp L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {settles 4 pF in p2} 1720 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 0 0 0 {name=Mt1pp L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {minimum, resets the top plate at ss_cold} 1720 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 140 0 0 {name=Mt2pp L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {minimum, settles 4 pF in p2 at ss_cold} 1720 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 280 0 0 {name=Mb1pp L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {input swing, settles Cs} 1720 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 420 0 0 {name=Mb2pp L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -100,10 +100,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 560 0 0 {name=Md1pp L=0.35 W=2 nf=1 ad=0
 T {resets Cdac} 1720 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 700 0 0 {name=Mrpdacn L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=pfet_01v8 spiceprefix=X}
 T {1.3 V reference, single pfet} 1720 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 840 0 0 {name=Mt1np L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {near 30 kOhm at ss_cold, low charge} 1720 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 980 0 0 {name=Mt2np L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {settles 4 pF in p2} 1720 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 840 0 0 {name=Mt1np L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {minimum, resets the top plate at ss_cold} 1720 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 980 0 0 {name=Mt2np L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {minimum, settles 4 pF in p2 at ss_cold} 1720 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 1120 0 0 {name=Mb1np L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {input swing, settles Cs} 1720 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 1260 0 0 {name=Mb2np L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -252,14 +252,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 560 0 0 {name=Crp1p model=cap_mim_m3_1 W=
 T {CMFB refresh 0.25 pF} 4660 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 700 0 0 {name=Crp1n model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 T {CMFB refresh 0.25 pF} 4660 680 0 0 0.2 0.2 {}
-C {capa.sym} 5020 0 0 0 {name=Cw1 m=1 value=20f}
-T {estimated wire load} 5080 -20 0 0 0.2 0.2 {}
-C {capa.sym} 5020 140 0 0 {name=Cw2 m=1 value=20f}
-T {estimated wire load} 5080 120 0 0 0.2 0.2 {}
-C {capa.sym} 5020 280 0 0 {name=Cw3 m=1 value=30f}
-T {estimated wire load} 5080 260 0 0 0.2 0.2 {}
-C {capa.sym} 5020 420 0 0 {name=Cw4 m=1 value=30f}
-T {estimated wire load} 5080 400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l0 sel=true lab=topp}
 C {lab_pin.sym} 380 0 0 1 {name=l1 sel=true lab=p1}
 C {lab_pin.sym} 420 30 0 0 {name=l2 sel=true lab=vcm}
@@ -592,11 +584,3 @@ C {lab_pin.sym} 4600 530 0 0 {name=l328 sel=true lab=rp1pb}
 C {lab_pin.sym} 4600 590 0 0 {name=l329 sel=true lab=rp1pt}
 C {lab_pin.sym} 4600 670 0 0 {name=l330 sel=true lab=rp1nb}
 C {lab_pin.sym} 4600 730 0 0 {name=l331 sel=true lab=rp1nt}
-C {lab_pin.sym} 5020 -30 0 0 {name=l332 sel=true lab=sump}
-C {lab_pin.sym} 5020 30 0 0 {name=l333 sel=true lab=vss}
-C {lab_pin.sym} 5020 110 0 0 {name=l334 sel=true lab=sumn}
-C {lab_pin.sym} 5020 170 0 0 {name=l335 sel=true lab=vss}
-C {lab_pin.sym} 5020 250 0 0 {name=l336 sel=true lab=outp}
-C {lab_pin.sym} 5020 310 0 0 {name=l337 sel=true lab=vss}
-C {lab_pin.sym} 5020 390 0 0 {name=l338 sel=true lab=outn}
-C {lab_pin.sym} 5020 450 0 0 {name=l339 sel=true lab=vss}

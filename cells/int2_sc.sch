@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {int2_sc: first drafted from int2_sc.spice by tools/spice2sch.py, kept in xschem since} 0 -260 0 0 0.4 0.4 {}
+T {int2_sc} 0 -260 0 0 0.4 0.4 {}
 C {iopin.sym} 0 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} 0 30 0 0 {name=p1 lab=vss}
 C {iopin.sym} 0 60 0 0 {name=p2 lab=inp}
@@ -59,19 +59,19 @@ T {single switch to vrefn} 460 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 0 0 0 {name=M25 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {minimum TG to vcm} 880 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 140 0 0 {name=M27 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {minimum TG to vbn} 880 120 0 0 0.2 0.2 {}
+T {NMOS alone at vbn, low charge} 880 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 280 0 0 {name=M29 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {minimum TG to output} 880 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 420 0 0 {name=M31 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {minimum TG to cmfb} 880 400 0 0 0.2 0.2 {}
+T {NMOS alone on p2d, opens before output side} 880 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 560 0 0 {name=M33 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {minimum TG to vcm} 880 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 700 0 0 {name=M35 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {minimum TG to vbn} 880 680 0 0 0.2 0.2 {}
+T {NMOS alone at vbn, low charge} 880 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 840 0 0 {name=M37 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {minimum TG to output} 880 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 980 0 0 {name=M39 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {minimum TG to cmfb} 880 960 0 0 0.2 0.2 {}
+T {NMOS alone on p2d, opens before output side} 880 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 0 0 0 {name=M2 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {minimum TG, samples out1} 1300 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 140 0 0 {name=M4 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -98,26 +98,16 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1540 0 0 {name=M23 L=0.35 W=1 nf=1 ad=0.
 T {single switch to vrefp} 1300 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 0 0 0 {name=M26 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {minimum TG to vcm} 1720 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 140 0 0 {name=M28 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {minimum TG to vbn} 1720 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 280 0 0 {name=M30 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {minimum TG to output} 1720 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 420 0 0 {name=M32 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {minimum TG to cmfb} 1720 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 560 0 0 {name=M34 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {minimum TG to vcm} 1720 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 700 0 0 {name=M36 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {minimum TG to vbn} 1720 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 840 0 0 {name=M38 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {minimum TG to output} 1720 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 980 0 0 {name=M40 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {minimum TG to cmfb} 1720 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 0 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-T {Cs2 unit, 0.25 pF} 2140 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 140 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-T {Cs2 unit, 0.25 pF} 2140 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 280 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-T {Cdac2 unit, 0.25 pF} 2140 260 0 0 0.2 0.2 {}
+T {Cs2, one unit, halves x2 for range} 2140 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 280 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=5.425 MF=1 spiceprefix=X}
+T {Cdac2, half of Cs2, 0.125 pF} 2140 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 420 0 0 {name=C4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 T {Cint2 unit, 0.25 pF} 2140 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 560 0 0 {name=C5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -127,11 +117,9 @@ T {Cint2 unit, 0.25 pF} 2140 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 840 0 0 {name=C7 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 T {Cint2 unit, 0.25 pF} 2140 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 980 0 0 {name=C8 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-T {Cs2 unit, 0.25 pF} 2140 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1120 0 0 {name=C9 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-T {Cs2 unit, 0.25 pF} 2140 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1260 0 0 {name=C10 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-T {Cdac2 unit, 0.25 pF} 2140 1240 0 0 0.2 0.2 {}
+T {Cs2, one unit, halves x2 for range} 2140 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1260 0 0 {name=C10 model=cap_mim_m3_1 W=11 L=5.425 MF=1 spiceprefix=X}
+T {Cdac2, half of Cs2, 0.125 pF} 2140 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1400 0 0 {name=C11 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 T {Cint2 unit, 0.25 pF} 2140 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1540 0 0 {name=C12 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -140,14 +128,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=C13 model=cap_mim_m3_1 W=11 L
 T {Cint2 unit, 0.25 pF} 2560 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 140 0 0 {name=C14 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 T {Cint2 unit, 0.25 pF} 2560 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 280 0 0 {name=C15 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
-T {sense cap, 50 fF} 2560 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 420 0 0 {name=C16 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
-T {sense cap, 50 fF} 2560 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 560 0 0 {name=C17 model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
-T {refresh cap, 25 fF} 2560 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 700 0 0 {name=C18 model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
-T {refresh cap, 25 fF} 2560 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 280 0 0 {name=C15 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+T {sense cap, 100 fF, divides switch charge on cmfb} 2560 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 420 0 0 {name=C16 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+T {sense cap, 100 fF, divides switch charge on cmfb} 2560 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 560 0 0 {name=C17 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+T {refresh cap, 50 fF, half the sense cap} 2560 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 700 0 0 {name=C18 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+T {refresh cap, 50 fF, half the sense cap} 2560 680 0 0 0.2 0.2 {}
 C {capa.sym} 2920 0 0 0 {name=Cw1 m=1 value=5f}
 T {estimated wire load} 2980 -20 0 0 0.2 0.2 {}
 C {capa.sym} 2920 140 0 0 {name=Cw2 m=1 value=5f}
@@ -233,7 +221,7 @@ C {lab_pin.sym} 800 280 0 1 {name=l57 sel=true lab=p2}
 C {lab_pin.sym} 840 310 0 0 {name=l58 sel=true lab=outp}
 C {lab_pin.sym} 840 280 0 0 {name=l59 sel=true lab=vss}
 C {lab_pin.sym} 840 390 0 0 {name=l60 sel=true lab=refcmp}
-C {lab_pin.sym} 800 420 0 1 {name=l61 sel=true lab=p2}
+C {lab_pin.sym} 800 420 0 1 {name=l61 sel=true lab=p2d}
 C {lab_pin.sym} 840 450 0 0 {name=l62 sel=true lab=cmfb}
 C {lab_pin.sym} 840 420 0 0 {name=l63 sel=true lab=vss}
 C {lab_pin.sym} 840 530 0 0 {name=l64 sel=true lab=refoutn}
@@ -249,7 +237,7 @@ C {lab_pin.sym} 800 840 0 1 {name=l73 sel=true lab=p2}
 C {lab_pin.sym} 840 870 0 0 {name=l74 sel=true lab=outn}
 C {lab_pin.sym} 840 840 0 0 {name=l75 sel=true lab=vss}
 C {lab_pin.sym} 840 950 0 0 {name=l76 sel=true lab=refcmn}
-C {lab_pin.sym} 800 980 0 1 {name=l77 sel=true lab=p2}
+C {lab_pin.sym} 800 980 0 1 {name=l77 sel=true lab=p2d}
 C {lab_pin.sym} 840 1010 0 0 {name=l78 sel=true lab=cmfb}
 C {lab_pin.sym} 840 980 0 0 {name=l79 sel=true lab=vss}
 C {lab_pin.sym} 1260 30 0 0 {name=l80 sel=true lab=botsn}
@@ -304,38 +292,20 @@ C {lab_pin.sym} 1680 30 0 0 {name=l128 sel=true lab=refoutp}
 C {lab_pin.sym} 1640 0 0 1 {name=l129 sel=true lab=p1b}
 C {lab_pin.sym} 1680 -30 0 0 {name=l130 sel=true lab=vcm}
 C {lab_pin.sym} 1680 0 0 0 {name=l131 sel=true lab=vdd}
-C {lab_pin.sym} 1680 170 0 0 {name=l132 sel=true lab=refcmp}
-C {lab_pin.sym} 1640 140 0 1 {name=l133 sel=true lab=p1b}
-C {lab_pin.sym} 1680 110 0 0 {name=l134 sel=true lab=vbn}
-C {lab_pin.sym} 1680 140 0 0 {name=l135 sel=true lab=vdd}
 C {lab_pin.sym} 1680 310 0 0 {name=l136 sel=true lab=refoutp}
 C {lab_pin.sym} 1640 280 0 1 {name=l137 sel=true lab=p2b}
 C {lab_pin.sym} 1680 250 0 0 {name=l138 sel=true lab=outp}
 C {lab_pin.sym} 1680 280 0 0 {name=l139 sel=true lab=vdd}
-C {lab_pin.sym} 1680 450 0 0 {name=l140 sel=true lab=refcmp}
-C {lab_pin.sym} 1640 420 0 1 {name=l141 sel=true lab=p2b}
-C {lab_pin.sym} 1680 390 0 0 {name=l142 sel=true lab=cmfb}
-C {lab_pin.sym} 1680 420 0 0 {name=l143 sel=true lab=vdd}
 C {lab_pin.sym} 1680 590 0 0 {name=l144 sel=true lab=refoutn}
 C {lab_pin.sym} 1640 560 0 1 {name=l145 sel=true lab=p1b}
 C {lab_pin.sym} 1680 530 0 0 {name=l146 sel=true lab=vcm}
 C {lab_pin.sym} 1680 560 0 0 {name=l147 sel=true lab=vdd}
-C {lab_pin.sym} 1680 730 0 0 {name=l148 sel=true lab=refcmn}
-C {lab_pin.sym} 1640 700 0 1 {name=l149 sel=true lab=p1b}
-C {lab_pin.sym} 1680 670 0 0 {name=l150 sel=true lab=vbn}
-C {lab_pin.sym} 1680 700 0 0 {name=l151 sel=true lab=vdd}
 C {lab_pin.sym} 1680 870 0 0 {name=l152 sel=true lab=refoutn}
 C {lab_pin.sym} 1640 840 0 1 {name=l153 sel=true lab=p2b}
 C {lab_pin.sym} 1680 810 0 0 {name=l154 sel=true lab=outn}
 C {lab_pin.sym} 1680 840 0 0 {name=l155 sel=true lab=vdd}
-C {lab_pin.sym} 1680 1010 0 0 {name=l156 sel=true lab=refcmn}
-C {lab_pin.sym} 1640 980 0 1 {name=l157 sel=true lab=p2b}
-C {lab_pin.sym} 1680 950 0 0 {name=l158 sel=true lab=cmfb}
-C {lab_pin.sym} 1680 980 0 0 {name=l159 sel=true lab=vdd}
 C {lab_pin.sym} 2080 -30 0 0 {name=l160 sel=true lab=topn}
 C {lab_pin.sym} 2080 30 0 0 {name=l161 sel=true lab=botsn}
-C {lab_pin.sym} 2080 110 0 0 {name=l162 sel=true lab=topn}
-C {lab_pin.sym} 2080 170 0 0 {name=l163 sel=true lab=botsn}
 C {lab_pin.sym} 2080 250 0 0 {name=l164 sel=true lab=topn}
 C {lab_pin.sym} 2080 310 0 0 {name=l165 sel=true lab=botdn}
 C {lab_pin.sym} 2080 390 0 0 {name=l166 sel=true lab=sumn}
@@ -348,8 +318,6 @@ C {lab_pin.sym} 2080 810 0 0 {name=l172 sel=true lab=sumn}
 C {lab_pin.sym} 2080 870 0 0 {name=l173 sel=true lab=outp}
 C {lab_pin.sym} 2080 950 0 0 {name=l174 sel=true lab=topp}
 C {lab_pin.sym} 2080 1010 0 0 {name=l175 sel=true lab=botsp}
-C {lab_pin.sym} 2080 1090 0 0 {name=l176 sel=true lab=topp}
-C {lab_pin.sym} 2080 1150 0 0 {name=l177 sel=true lab=botsp}
 C {lab_pin.sym} 2080 1230 0 0 {name=l178 sel=true lab=topp}
 C {lab_pin.sym} 2080 1290 0 0 {name=l179 sel=true lab=botdp}
 C {lab_pin.sym} 2080 1370 0 0 {name=l180 sel=true lab=sump}

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {ota1: first drafted from ota1.spice by tools/spice2sch.py, kept in xschem since} 0 -260 0 0 0.4 0.4 {}
+T {ota1} 0 -260 0 0 0.4 0.4 {}
 C {iopin.sym} 0 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} 0 30 0 0 {name=p1 lab=vss}
 C {iopin.sym} 0 60 0 0 {name=p2 lab=inp}
@@ -25,14 +25,14 @@ C {iopin.sym} 0 450 0 0 {name=p15 lab=ch1}
 C {iopin.sym} 0 480 0 0 {name=p16 lab=ch1b}
 C {iopin.sym} 0 510 0 0 {name=p17 lab=ch1d}
 C {iopin.sym} 0 540 0 0 {name=p18 lab=ch1db}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Mci0an L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {under 2.5 kOhm at 85 C} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 140 0 0 {name=Mci0bn L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {under 2.5 kOhm at 85 C} 460 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 280 0 0 {name=Mci1an L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {under 2.5 kOhm at 85 C} 460 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 420 0 0 {name=Mci1bn L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {under 2.5 kOhm at 85 C} 460 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Mci0an L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {NMOS only, 2.3 kOhm at ss 85 C} 460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 140 0 0 {name=Mci0bn L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {NMOS only, 2.3 kOhm at ss 85 C} 460 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 280 0 0 {name=Mci1an L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {NMOS only, 2.3 kOhm at ss 85 C} 460 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 420 0 0 {name=Mci1bn L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {NMOS only, 2.3 kOhm at ss 85 C} 460 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 560 0 0 {name=M1 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {20 um2 for matching, LVT keeps tail headroom} 460 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 700 0 0 {name=M2 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -55,14 +55,6 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 140 0 0 {name=Mco1an L=0.15 W=2 nf=1 ad=0
 T {output swing, few kOhm} 880 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 280 0 0 {name=Mco1bn L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {output swing, few kOhm} 880 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 0 0 0 {name=Mci0ap L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {under 2.5 kOhm at 85 C} 1300 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 140 0 0 {name=Mci0bp L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {under 2.5 kOhm at 85 C} 1300 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 280 0 0 {name=Mci1ap L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {under 2.5 kOhm at 85 C} 1300 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 420 0 0 {name=Mci1bp L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {under 2.5 kOhm at 85 C} 1300 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 560 0 0 {name=M4 L=2 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=1 model=pfet_01v8 spiceprefix=X}
 T {2.5 units, 7 uA fold plus 5 uA} 1300 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 700 0 0 {name=M5 L=2 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -79,10 +71,6 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1400 0 0 {name=Mco1ap L=0.35 W=4 nf=1 ad
 T {output swing, few kOhm} 1300 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1540 0 0 {name=Mco1bp L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {output swing, few kOhm} 1300 1520 0 0 0.2 0.2 {}
-C {capa.sym} 1660 0 0 0 {name=Cw1 m=1 value=10f}
-T {estimated wire load} 1720 -20 0 0 0.2 0.2 {}
-C {capa.sym} 1660 140 0 0 {name=Cw2 m=1 value=10f}
-T {estimated wire load} 1720 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l0 sel=true lab=inp}
 C {lab_pin.sym} 380 0 0 1 {name=l1 sel=true lab=ch0}
 C {lab_pin.sym} 420 30 0 0 {name=l2 sel=true lab=gp}
@@ -143,22 +131,6 @@ C {lab_pin.sym} 840 250 0 0 {name=l56 sel=true lab=on}
 C {lab_pin.sym} 800 280 0 1 {name=l57 sel=true lab=ch1d}
 C {lab_pin.sym} 840 310 0 0 {name=l58 sel=true lab=outp}
 C {lab_pin.sym} 840 280 0 0 {name=l59 sel=true lab=vss}
-C {lab_pin.sym} 1260 30 0 0 {name=l60 sel=true lab=inp}
-C {lab_pin.sym} 1220 0 0 1 {name=l61 sel=true lab=ch0b}
-C {lab_pin.sym} 1260 -30 0 0 {name=l62 sel=true lab=gp}
-C {lab_pin.sym} 1260 0 0 0 {name=l63 sel=true lab=vdd}
-C {lab_pin.sym} 1260 170 0 0 {name=l64 sel=true lab=inn}
-C {lab_pin.sym} 1220 140 0 1 {name=l65 sel=true lab=ch0b}
-C {lab_pin.sym} 1260 110 0 0 {name=l66 sel=true lab=gn}
-C {lab_pin.sym} 1260 140 0 0 {name=l67 sel=true lab=vdd}
-C {lab_pin.sym} 1260 310 0 0 {name=l68 sel=true lab=inp}
-C {lab_pin.sym} 1220 280 0 1 {name=l69 sel=true lab=ch1b}
-C {lab_pin.sym} 1260 250 0 0 {name=l70 sel=true lab=gn}
-C {lab_pin.sym} 1260 280 0 0 {name=l71 sel=true lab=vdd}
-C {lab_pin.sym} 1260 450 0 0 {name=l72 sel=true lab=inn}
-C {lab_pin.sym} 1220 420 0 1 {name=l73 sel=true lab=ch1b}
-C {lab_pin.sym} 1260 390 0 0 {name=l74 sel=true lab=gp}
-C {lab_pin.sym} 1260 420 0 0 {name=l75 sel=true lab=vdd}
 C {lab_pin.sym} 1260 590 0 0 {name=l76 sel=true lab=fn}
 C {lab_pin.sym} 1220 560 0 1 {name=l77 sel=true lab=vbp}
 C {lab_pin.sym} 1260 530 0 0 {name=l78 sel=true lab=vdd}
@@ -191,7 +163,3 @@ C {lab_pin.sym} 1260 1570 0 0 {name=l104 sel=true lab=on}
 C {lab_pin.sym} 1220 1540 0 1 {name=l105 sel=true lab=ch1db}
 C {lab_pin.sym} 1260 1510 0 0 {name=l106 sel=true lab=outp}
 C {lab_pin.sym} 1260 1540 0 0 {name=l107 sel=true lab=vdd}
-C {lab_pin.sym} 1660 -30 0 0 {name=l108 sel=true lab=outp}
-C {lab_pin.sym} 1660 30 0 0 {name=l109 sel=true lab=vss}
-C {lab_pin.sym} 1660 110 0 0 {name=l110 sel=true lab=outn}
-C {lab_pin.sym} 1660 170 0 0 {name=l111 sel=true lab=vss}

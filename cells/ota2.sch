@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {ota2: first drafted from ota2.spice by tools/spice2sch.py, kept in xschem since} 0 -260 0 0 0.4 0.4 {}
+T {ota2} 0 -260 0 0 0.4 0.4 {}
 C {iopin.sym} 0 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} 0 30 0 0 {name=p1 lab=vss}
 C {iopin.sym} 0 60 0 0 {name=p2 lab=inp}
@@ -17,8 +17,8 @@ C {iopin.sym} 0 210 0 0 {name=p7 lab=vbn}
 C {iopin.sym} 0 240 0 0 {name=p8 lab=vbp}
 C {iopin.sym} 0 270 0 0 {name=p9 lab=vbcn}
 C {iopin.sym} 0 300 0 0 {name=p10 lab=vbcp}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=nfet_01v8 spiceprefix=X}
-T {unit sink, 5 uA tail} 460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=4.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two units of the vbn diode, 5 uA tail} 460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=M2 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 model=nfet_01v8 spiceprefix=X}
 T {weak inversion for gm} 460 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 280 0 0 {name=M3 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -31,10 +31,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M10 L=4.5 W=2 nf=1 ad=0.58 as=0
 T {2.5 uA at vbn, long L} 460 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 840 0 0 {name=M11 L=4.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 model=nfet_01v8 spiceprefix=X}
 T {2.5 uA at vbn, long L} 460 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 0 0 0 {name=M4 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8 spiceprefix=X}
-T {unit source, 5 uA} 880 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 140 0 0 {name=M5 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8 spiceprefix=X}
-T {unit source, 5 uA} 880 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 0 0 0 {name=M4 L=3.65 W=11.75 nf=2 ad=1.704 as=3.408 pd=12.33 ps=24.66 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two vbp units, 2% narrow for the shorter cascode} 880 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 140 0 0 {name=M5 L=3.65 W=11.75 nf=2 ad=1.704 as=3.408 pd=12.33 ps=24.66 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two vbp units, 2% narrow for the shorter cascode} 880 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 280 0 0 {name=M6 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8 spiceprefix=X}
 T {unit cascode width} 880 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 420 0 0 {name=M7 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -80,6 +80,27 @@ def glitches(time, dout, latch, vdd, start=0.0):
     return int(np.count_nonzero(wrong))
 
 
+def wrong_decisions(time, x2, dout, latch, vdd, start=0.0, band=1e-3):
+    """Decisions whose bit disagrees with the sign of x2 as latch rises.
+
+    Decisions on |x2| inside the band are not counted, since there the sign
+    is left to the comparator's offset and noise.
+    """
+    rises = crossings(time, latch, THRESHOLD * vdd, rising=True)
+    rises = rises[rises > start]
+    falls, reads = read_times(time, latch, vdd, start)
+    if rises.size < 2:
+        raise BadWaveform("latch rises fewer than twice")
+    used = _decided(time, dout, reads, vdd) > THRESHOLD * vdd
+
+    # the bit read after each fall is the decision of the last rise before it
+    owner = np.searchsorted(rises, falls) - 1
+    kept = owner >= 0
+    level = np.interp(rises[owner[kept]], time, x2)
+    clear = np.abs(level) > band
+    return int(np.count_nonzero(((level > 0) != used[kept]) & clear))
+
+
 def read_times(time, latch, vdd, start):
     falls = crossings(time, latch, THRESHOLD * vdd, rising=False)
     falls = falls[falls > start]
@@ -153,6 +174,36 @@ def integrator_offset(states, pattern, a1=A1):
     basis = np.column_stack([np.ones(pattern.size), -pattern, -states[:-1]])
     (intercept, _, _), *_ = np.linalg.lstsq(basis, steps, rcond=None)
     return intercept / a1
+
+
+def integrator_fit(states, pattern, a1=A1):
+    """Offset (V), leak and rms fit residual (V) of a first-integrator run.
+
+    The steps are fitted as in integrator_offset, with one more term for an
+    even-order error in reading the integrated charge as x1,
+
+        x1[n+1] - x1[n] = a1*vos - d*v[n] - leak*x1[n] + beta*(x1[n+1]^2 - x1[n]^2)
+
+    and both the offset and the residual are referred to the input. In
+    mismatch, x1 steps unequally above and below its start (by about 3% at
+    0.2 V), which the three-term fit reads as offset. With the chopper held,
+    x1 ramps by the offset itself, so the residual stands in for the check of
+    its mean.
+    """
+    states = np.asarray(states, dtype=float)
+    pattern = np.asarray(pattern, dtype=float)
+    if states.size != pattern.size + 1 or pattern.size < 8:
+        raise BadWaveform(f"{states.size} states for {pattern.size} steps")
+    if not np.isin(pattern, (-1, 1)).all() or abs(pattern.sum()) > 0:
+        raise BadWaveform("the DAC pattern must be balanced +1 and -1")
+    if not np.all(np.isfinite(states)):
+        raise BadWaveform("x1 is not finite")
+    steps = np.diff(states)
+    basis = np.column_stack([np.ones(pattern.size), -pattern, -states[:-1], np.diff(states**2)])
+    solution, *_ = np.linalg.lstsq(basis, steps, rcond=None)
+    residual = steps - basis @ solution
+    intercept, _, leak, _ = solution
+    return intercept / a1, leak, float(np.sqrt(np.mean(residual**2))) / a1
 
 
 def charge_ratio_error(steps_up, steps_down):

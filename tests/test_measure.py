@@ -61,6 +61,37 @@ def test_a_glitch_as_latch_falls_is_counted_and_not_read():
     assert list(measure.bitstream(time, dout, latch, VDD)) == bits
 
 
+def decided_x2(bits, time, points=40):
+    """x2 that holds, through each p1, the level whose sign gives the bit."""
+    index = np.clip(np.floor(time / (2 * PERIOD)).astype(int), 0, len(bits) - 1)
+    return np.where(np.asarray(bits)[index] > 0, 5e-3, -5e-3)
+
+
+def test_decisions_that_follow_x2_are_right():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    time, dout, latch = clocked_waveforms(bits)
+    x2 = decided_x2(bits, time)
+    assert measure.wrong_decisions(time, x2, dout, latch, VDD) == 0
+    assert measure.wrong_decisions(time, -x2, dout, latch, VDD) == len(bits)
+
+
+def test_each_wrong_decision_is_counted_once():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    time, dout, latch = clocked_waveforms(bits)
+    x2 = decided_x2(bits, time)
+    for sample in (3, 6):
+        x2[(time > 2 * sample * PERIOD) & (time < (2 * sample + 1) * PERIOD)] *= -1
+    assert measure.wrong_decisions(time, x2, dout, latch, VDD) == 2
+
+
+def test_decisions_inside_the_band_are_not_counted():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    time, dout, latch = clocked_waveforms(bits)
+    x2 = -decided_x2(bits, time) / 10
+    assert measure.wrong_decisions(time, x2, dout, latch, VDD) == 0
+    assert measure.wrong_decisions(time, x2, dout, latch, VDD, band=0.1e-3) == len(bits)
+
+
 def test_dout_between_rails_fails():
     time, dout, latch = clocked_waveforms([1, 0, 1])
     with pytest.raises(measure.BadWaveform):
@@ -115,6 +146,43 @@ def test_unbalanced_pattern_fails():
     pattern = np.resize([1, 1, -1, 1], 64)
     with pytest.raises(measure.BadWaveform):
         measure.integrator_offset(leaky_run(0, 0, pattern), pattern)
+
+
+def test_held_offset_reads_back_through_its_ramp():
+    pattern = PATTERN[:16]
+    for offset in (4e-3, -4e-3):
+        states = leaky_run(2.5e-4, offset, pattern, start=0.0)
+        fitted, leak, residual = measure.integrator_fit(states, pattern)
+        assert fitted == pytest.approx(offset, abs=1e-6)
+        assert leak == pytest.approx(2.5e-4, rel=1e-3)
+        assert residual < 1e-9
+
+
+def test_even_order_reading_does_not_pose_as_offset():
+    charge = leaky_run(2.5e-4, 175e-6, PATTERN, start=0.0)
+    states = charge + 0.17 * charge**2
+    fitted, _, residual = measure.integrator_fit(states, PATTERN)
+    assert fitted == pytest.approx(175e-6, abs=5e-6)
+    assert residual < 50e-6
+    assert measure.integrator_offset(states, PATTERN) > 200e-6
+
+
+def test_fit_residual_shows_a_disturbed_step():
+    pattern = PATTERN[:16]
+    states = leaky_run(2.5e-4, 4e-3, pattern, start=0.0)
+    states[9:] += 2e-3
+    _, _, residual = measure.integrator_fit(states, pattern)
+    assert residual > 1e-3
+
+
+def test_fit_of_a_garbled_run_fails():
+    pattern = PATTERN[:16]
+    states = leaky_run(2.5e-4, 4e-3, pattern)
+    with pytest.raises(measure.BadWaveform):
+        measure.integrator_fit(states[:-1], pattern)
+    states[5] = np.nan
+    with pytest.raises(measure.BadWaveform):
+        measure.integrator_fit(states, pattern)
 
 
 def test_charge_ratio_error_cancels_offset():
