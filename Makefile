@@ -2,18 +2,22 @@
 # Makefile                     builds, simulates and signs off Rhoven
 # ==============================================================================
 
-PDK_ROOT ?= /opt/pdk
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES   := bias ota1 int1_sc ota2 int2_sc comparator dacdrv clockgen
-NETLISTS := $(LEAVES:%=build/cells/%.spice)
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LEAVES     := bias ota1 int1_sc ota2 int2_sc comparator dacdrv clockgen
+NETLISTS   := $(LEAVES:%=build/cells/%.spice)
+DRAWN      := ota1 int1_sc
+NEIGHBOURS := ota1 int1_sc bias clockgen dacdrv ota2 int2_sc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON   ?= python3
 VIN      ?= 0
 
-.PHONY: all cells sim test pytest signoff clean
+.PHONY: all cells layout pictures sim crossings test pytest signoff clean
 
-all: cells
+all: cells layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -27,11 +31,59 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@test -s $@
 
 # ------------------------------------------------------------------------------
+# Layout of the drawn core
+# ------------------------------------------------------------------------------
+
+layout: $(DRAWN:%=build/layout/%.gds) build/int1/int1.gds \
+        $(NEIGHBOURS:%=build/layout/schematic/%.spice)
+
+pictures: $(DRAWN:%=doc/layout_%.png) doc/layout_int1.png
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1
+	@test -s $@
+
+# int1 reads the leaves' GDS, so it follows them
+build/int1/int1.gds: layout/int1.tcl build/layout/ota1.gds build/layout/int1_sc.gds
+	@mkdir -p build/int1
+	cd build/int1 && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl > int1.log 2>&1
+	@test -s $@
+
+doc/layout_%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+doc/layout_int1.png: build/int1/int1.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+# The analog configurations include the schematic neighbours of a drawn cell,
+# which they need as subcircuits, while xschem writes a leaf as a top-level
+# deck with its .subckt line commented out.
+build/layout/schematic/%.spice: build/cells/%.spice
+	@mkdir -p $(@D)
+	awk '/^\*\*\.subckt/ { sub(/^\*\*/, ""); head = 1; print; next } \
+	     head && /^\*\+/ { sub(/^\*/, ""); print; next } \
+	     { head = 0 } \
+	     /^\*\*\.ends/ { print ".ends"; next } \
+	     /^\.end$$/ { next } \
+	     { print }' $< > $@
+
+# ------------------------------------------------------------------------------
 # Whole modulator at typical
 # ------------------------------------------------------------------------------
 
-sim: cells
-	signoff sim signoff/rhoven.toml mod_dc --corner tt --at vin=$(VIN) --out build/sim -j 1
+# signoff/sim/mod_dc.toml holds no rows, so that any input within the range can be run
+sim: cells layout
+	@echo "mod_dc at tt, vin = $(VIN) V: supply ramp and 512 samples, about 30 minutes on one core"
+	@echo "deck and log in build/sim/spec/mod_dc/, figures at the end"
+	signoff sim signoff/sim/mod_dc.toml mod_dc --corner tt --at vin=$(VIN) --out build/sim -j 1
+
+# ------------------------------------------------------------------------------
+# Crossings outside CI
+# ------------------------------------------------------------------------------
+
+crossings: cells layout
+	signoff run signoff/sweeps/crossings.toml --out build/crossings -j $$(nproc)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -42,10 +94,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: cells
+signoff: cells layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $$(nproc); done
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
 clean:
-	rm -rf build/cells build/signoff build/sim
+	rm -rf build/cells build/layout build/int1 build/signoff build/sim build/crossings

@@ -61,9 +61,9 @@ xsc vdd 0 vinp vinn vcm vrefp vrefn sump sumn outp outn cmfb_sc vbn vbp
 xota vdd_ota 0 inp inn outp outn cmfb vbn vbp vbcn vbcp
 + ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db ota1
 
-* int2 sampling capacitor and wiring, connected in p1 only
-cloadp outp loadp 0.5p
-cloadn outn loadn 0.5p
+* int2 sampling capacitor (0.25 pF) and wiring, connected in p1 only
+cloadp outp loadp 0.3p
+cloadn outn loadn 0.3p
 rloadp loadp 0 1T
 rloadn loadn 0 1T
 
@@ -86,7 +86,11 @@ lservo servo cmfb 1T
 lbreakc cmfb_sc cmfb 1T
 cinjc cmfb injc 1m
 vinjc injc 0 dc 0 ac 0
+* Extracted leaves add enough nodes that Newton loses the operating point from a start
+* at mid-rail alone, so the OTA's inner nodes and cmfb get their tt levels too.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9 v(inp)=0.9 v(inn)=0.9
+.nodeset v(cmfb)=0.74 v(cmfb_sc)=0.74 v(xota.tail)=0.39 v(xota.sn)=0.32 v(xota.sp)=0.32
+.nodeset v(xota.fn)=1.45 v(xota.fp)=1.45 v(xota.on)=0.9 v(xota.op)=0.9 v(xota.gn)=0.9 v(xota.gp)=0.9
 
 .control
 set num_threads=1
@@ -106,6 +110,8 @@ end
 echo "ota1_current_ua = $&iota"
 
 * differential loop in p2
+* Phases are wrapped into (-360, 0] before each margin, because cph can gather whole
+* turns of numerical noise below the crossover.
 ac dec 20 1 1G
 let loop = -(v(sump) - v(sumn))/(v(inp) - v(inn))
 let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
@@ -117,6 +123,7 @@ let fc = -1
 meas ac fc when loopdb=0
 let ph = 0
 meas ac ph find loopph at=fc
+let ph = ph - 360*ceil(ph/360)
 let pm_deg = 180 + ph
 set fc_p2 = "$&fc"
 set dc_gain_db = "$&dc_gain_db"
@@ -134,6 +141,7 @@ let fcm = -1
 meas ac fcm when cmdb=0
 let phc = 0
 meas ac phc find cmph at=fcm
+let phc = phc - 360*ceil(phc/360)
 let cm_pm_p2 = 180 + phc
 set cm_pm_p2 = "$&cm_pm_p2"
 set fcm_p2 = "$&fcm"
@@ -158,6 +166,7 @@ let fcm = -1
 meas ac fcm when cmdb=0
 let phc = 0
 meas ac phc find cmph at=fcm
+let phc = phc - 360*ceil(phc/360)
 let cm_pm_p1 = 180 + phc
 set cm_pm_p1 = "$&cm_pm_p1"
 set fcm_p1 = "$&fcm"
@@ -173,6 +182,7 @@ let fc = -1
 meas ac fc when loopdb=0
 let ph = 0
 meas ac ph find loopph at=fc
+let ph = ph - 360*ceil(ph/360)
 let pm_hold_deg = 180 + ph
 let fc_p1 = fc
 
