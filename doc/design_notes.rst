@@ -109,11 +109,100 @@ regenerated under the 20 ns time step cap.
 1.8 Schematic drafting
 ----------------------
 
-The first version of tools/spice2sch.py wrote nrd=0 nrs=0 on every MOS, which
-replaced the kit's default of one square of diffusion resistance. The pm_deg
+The first version of the drafting script, since removed from the tree,
+wrote nrd=0 nrs=0 on every MOS, which replaced the kit's default of one
+square of diffusion resistance. The pm_deg
 of int1 moved from 99.69 to 99.20 degrees at tt. The script now keeps the
 symbol's defaults unless the draft sets them, and every leaf was redrawn.
 clockgen, dacdrv and comparator set nrd=0 nrs=0 on purpose, as drafted.
+
+1.9 Comparator decisions in loop runs
+------------------------------------
+
+In whole-modulator runs of 24 to 48 samples, 8 or 9 of 44 decisions at
+every corner disagreed with the sign of x2 as latch rose, at 16 to 164 mV
+of x2, and both StrongARM outputs stayed near mid-rail for the whole phase.
+The cause is the charge tolerance of ngspice's truncation-error test. The
+step is accepted when the error is below the larger of reltol times the
+node charge and chgtol, which is 1e-14 C by default. The latch nodes hold a
+few femtofarads at about 1 V, so their charge never reaches chgtol, the
+test does not act on them, and the solver steps over the regeneration. A
+smaller trtol alone tightens the test only where it acts.
+
+Every bench that contains the comparator now runs with KLU, trtol = 1 and
+chgtol = 3e-15 C, with steps capped at 100 ns. comparator_tran runs under
+the same settings and decides 1 mV correctly at every corner, and 0.3 mV in
+a trial. mod_dc counts the decisions whose bit disagrees with the sign of
+x2 as latch rises, outside a band of 1 mV, as wrong_decisions, which the
+project rows wrong_decisions and wrong_decisions_tt hold to zero.
+
+The following table gives the settings tried. The loop trials are 48
+samples at 0.3 V input at tt, and the comparator trials are comparator_tran
+at 1 mV (schematic netlists).
+
+==================================  ===========  =========  ==================
+Settings (all with KLU)             Step cap     Points a   Wrong decisions
+                                                 sample
+==================================  ===========  =========  ==================
+trtol 1                             20 ns        631        1 of 48 (x2 at
+                                                            -2.8 mV)
+trtol 1                             100 ns       502        none of 48, 1 mV
+                                                            wrong at tt and
+                                                            ff_hot
+trtol 1, Gear                       100 ns       680        none of 48, 1 mV
+                                                            wrong at tt
+trtol 1, chgtol 1e-16               100 ns       1216       none of 48, 1 mV
+                                                            right
+trtol 1, chgtol 1e-15               100 ns       804        none of 48, 1 mV
+                                                            right
+trtol 1, chgtol 3e-15               100 ns       649        none of 48, 1 mV
+                                                            right
+trtol 2, chgtol 1e-16               100 ns                  1 mV wrong at tt
+                                                            and ff_hot
+trtol 7, chgtol 1e-16               100 ns                  1 mV wrong at
+                                                            every corner
+==================================  ===========  =========  ==================
+
+In the wrong decision at 20 ns, x2 swung by 3 mV from one time point to the
+next while the latch regenerated, which is the trapezoidal rule ringing on
+the kickback, not a circuit effect. Sparse 1.3 took 118 s where KLU took
+96 s for the same 48 samples with the same decisions.
+
+1.10 First-integrator offset in mismatch
+----------------------------------------
+
+The first cut read 295 uV at 3 sigma in mismatch (int1_offset, 20 samples
+at tt) against the 200 uV row. The PMOS halves of the switches that meet a
+summing node or a top plate carried most of it, because AVt of
+pfet_01v8_lvt is twice that of nfet_01v8_lvt and its shortest channel is
+0.35 um. The input chopper now takes its whole conductance from a 12/0.15
+NMOS, and p2d and the p1 top-plate switch are minimum transmission gates.
+Section 5 gives the shares and the attempts.
+
+An NMOS-only switch at vcm does not conduct at ss_cold. At 1.62 V and -20 C
+a 0.42/0.15 nfet_01v8_lvt is 1.6 MOhm and a 2/0.15 one 102 kOhm, against
+63 kOhm for a minimum pfet_01v8_lvt. p2d and the top-plate switch therefore
+keep a minimum PMOS, and settle Cs and Cdac with a time constant of about
+220 ns at ss_cold. The chopper carries no DC current and only adds its
+resistance in series with the OTA input, so its NMOS alone serves.
+
+1.11 First-integrator benches
+-----------------------------
+
+The XSPICE counter that made the DAC pattern of int1_offset and int1_gain
+cost 640 time points a sample, against 355 with PWL bit lines, because its
+bridge events made the solver reject steps. The bit lines are now PWL
+sources.
+
+The clock divider has no reset and powers up in either phase. At ss, 1.62 V
+and 85 C the first clock edge started p2, so the PWL bit lines stepped in
+the middle of p2 and int1_gain read 6%. Each int1 deck now runs to the
+middle of the first clocked period, reads p1, and moves the bit lines by one
+period when p1 is low.
+
+A full-scale input that stepped in the middle of p1 gave the minimum
+top-plate switch half a phase to settle, and int1_gain read -0.34% at
+ss_cold. The input now steps in the middle of p2, while Cs is held at vcm.
 
 2. Whole modulator at typical
 =============================
@@ -209,7 +298,83 @@ therefore reset to about 66 minutes of CI on 8 cores. A machine with 2 cores
 would take about four times as long, past the 120-minute limit of CI, so the
 model and agree work must first bring the long runs down.
 
-5. Open problems
+5. Offset in mismatch
+=====================
+
+The share of each switch group was found in int1_offset at tt with the
+chopper running, by a 20 mV source in series with the gate of one device at
+a time. The offset moved per volt, times the Pelgrom sigma of the device
+(AVt/sqrt(W L) with AVtn = 5.5 mV.um for nfet_01v8_lvt and AVtp =
+10.9 mV.um for pfet_01v8_lvt), gives its share, and the devices of a group
+add by root-sum-square. Groups marked by symmetry were simulated on one
+device and scaled. The nominal run read 0.5 uV.
+
+The following table gives the 3 sigma shares of the first cut (schematic).
+
+=================================================  ===========
+Group (first-cut size, um)                         3 sigma (uV)
+=================================================  ===========
+Input chopper PMOS (4 x 6/0.35)                    204.8
+p2d PMOS (2 x 4/0.35)                              102.0
+p1 top plate PMOS (2 x 1/0.35)                     75.0
+p1 top plate NMOS (2 x 0.5/0.15)                   22.2
+p1d input switches, by symmetry                    18.6
+Input chopper NMOS (4 x 3/0.15)                    17.7
+p2d NMOS (2 x 2/0.15)                              17.3
+p1d Cdac reset switches, by symmetry               14.9
+CMFB switches (one of 16 simulated)                10.8
+ota1 input pair, output chopper, p2 bottom plate   2.1, 1.8, 0.1
+Root-sum-square                                    244.5
+=================================================  ===========
+
+The root-sum-square of 244.5 uV is close to the 241 uV that the charge
+budget predicts. The rest of the 295 uV measured comes partly from the
+fit. In mismatch x1 steps about 3% more on one side of its start than on
+the other, and the three-term fit of int1_offset reads that as offset. A
+fit with an even-order term in x1 read 177 uV where the three-term fit read
+209 uV on one first-cut sample. The row keeps the three-term fit, the
+more pessimistic reading, since the cause of the unequal steps is not
+isolated.
+
+The following table gives the on-resistance of single switches at vcm
+(schematic, DC).
+
+==========================  =======  ========  ========  ========  =======
+Switch (um)                 tt       ss, 1.62  ss, 1.62  ff, 1.62  ff_hot
+                                     V, -20 C  V, 85 C   V, -20 C
+==========================  =======  ========  ========  ========  =======
+nfet_01v8_lvt 0.42/0.15     10.9k    1.57M     236k      33.6k     4.3k
+nfet_01v8_lvt 2/0.15        1.8k     102k      19.4k     7.9k      830
+nfet_01v8_lvt 12/0.15       259      7.9k      2.34k     830       140
+pfet_01v8_lvt 0.42/0.35     37k      62.6k     49.3k     25.8k     27.3k
+Minimum transmission gate   8.4k     60k       41k       14.6k     3.7k
+==========================  =======  ========  ========  ========  =======
+
+The following table gives each attempt with its sizes and its figure
+(int1_offset, 20 samples at tt, schematic, 3 sigma about the mean).
+
+=======  ===========================  ======================  ==========
+Attempt  Input chopper                p2d and top plate       offset
+=======  ===========================  ======================  ==========
+0        3/0.15 N and 6/0.35 P        2/0.15 N and 4/0.35 P,  295 uV
+                                      0.5/0.15 N and 1/0.35
+                                      P
+1        12/0.15 N and 0.42/0.35 P    0.42/0.15 N and         115.4 uV
+                                      0.42/0.35 P
+2        12/0.15 N only               0.42/0.15 N and         64.7 uV
+                                      0.42/0.35 P
+=======  ===========================  ======================  ==========
+
+In attempt 1 the shares at tt were 87 uV for the chopper (50.6 NMOS and
+70.8 PMOS), 38.7 uV for p2d and 38.8 uV for the top plate, 103 uV in
+root-sum-square, and the sigma read 36.0 uV about a mean of 7.4 uV.
+Attempt 2 drops the chopper's PMOS half, which gave 10% of the chopper's
+conductance at ss_cold and 70.8 uV of offset. The row (200 uV) is met and
+the stretch row (50 uV) is missed. The nominal offset with the attempt 2
+sizes is within 0.9 uV at tt, ss_cold and ff_hot with both DAC patterns,
+and the nominal gain error is -0.012% at ss_cold and -0.0001% at ff_hot.
+
+6. Open problems
 ================
 
 The first cut leaves these problems open. Each is also on signoff/pending.

@@ -140,3 +140,88 @@ Two more cases were found by reading the plan. Both held for it.
        LVS and extraction, and its netlist serves the int1 and modulator
        benches.
      - Not built yet (layout), listed in signoff/pending.
+
+3. Review of the first cut and second review
+============================================
+
+The first cut was read as netlists and waveforms beside a few short runs,
+and the revised plan was read again against the netlists and the kit's
+model files. The table below keeps each finding with its fix and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F11
+     - In 44-sample modulator runs, 8 or 9 decisions at every corner
+       disagreed with the sign of x2 at 16 to 164 mV, and a 2048-sample
+       tone run read 72 dB against the ideal loop's 85 dB.
+     - serious
+     - Every bench with the comparator runs with KLU, trtol = 1 and
+       chgtol = 3e-15 C (design notes, section 1.9).
+     - Rows wrong_decisions and wrong_decisions_tt (mod_dc, every corner),
+       comparator_tran at 1 mV under the same settings
+   * - F12
+     - The clean-clone CI run took 66 minutes and the landing check 83,
+       with the model, agree and the drawn core still to come.
+     - serious
+     - KLU in every transient, shorter int1 benches, cheaper DAC pattern
+       sources.
+     - CI time and each bench's time (design notes, section 4)
+   * - F13
+     - Every xschem leaf is a grid of devices joined by labels alone,
+       drafted by a script that was still in the tree.
+     - minor
+     - The drafting script has left the tree. The core leaves are not yet
+       redrawn with wires.
+     - Not built yet, listed in signoff/pending (schematics)
+   * - F14
+     - The offset budget gave the wrong terms. The input chopper, most of
+       it from its PMOS half, is the largest, then p2d and the top-plate
+       switch.
+     - serious
+     - The input chopper is a 12/0.15 NMOS alone, and p2d and the top-plate
+       switch are minimum transmission gates (design notes, section 5).
+     - offset_mismatch (int1_offset, 20 samples, 64.7 uV at 3 sigma on the
+       schematic), the table of shares in the design notes
+   * - F15
+     - Held in p2, the summing nodes and cmfb of the wrappers have no DC
+       path, so the model's block runs would rail.
+     - serious
+     - The model's block runs use the leaves in the arrangement of int1_ac
+       and int2_ac.
+     - Not built yet (model), listed in signoff/pending
+   * - F16
+     - With the chopper held, x1 ramps about 1 mV a sample, so the held
+       bench would fail the 10 mV mean guard of int1_offset.
+     - serious
+     - int1_held fits the offset with the leak and an even-order term as
+       free terms, checks the fit residual and keeps x1 under 0.3 V.
+     - int1_held in mismatch (every seed gives a figure) and the goal
+       held_ratio, at least 10
+   * - F17
+     - A 15 x 15 um MIM unit is 0.459 pF, not 0.5 pF, so kT/C is 12.9 uV
+       at typical and about 13.7 uV at ff_hot.
+     - minor
+     - The budget states it (17.7 uV in total at ff_hot).
+     - noise row, not built yet (model)
+   * - F18
+     - x2 at 0.75 of full scale needs about 1.25 V a side at ss_cold,
+       beyond the estimated range of ota2.
+     - minor
+     - Cs2 and Cdac2 are halved, which halves x2 and leaves the loop's
+       transfer unchanged.
+     - int2_swing, row ota2_swing_gain (at least 50 dB over the swing at
+       every corner and both temperature ends)
+   * - F19
+     - Three agree runs of about 400 samples one after another take about
+       an hour.
+     - minor
+     - agree starts its three runs side by side with minutes set.
+     - Not built yet (agree), listed in signoff/pending

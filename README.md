@@ -24,42 +24,55 @@ untrimmed offset stays within ±200 uV.
     ibias 5 uA ──► bias ── vbn vbp vbcn vbcp ──► ota1, ota2
 
 The leaves are xschem schematics in cells/, joined by the hand-written SPICE
-wrappers int1, int2 and modulator.
+wrappers int1, int2 and modulator. The first integrator is drawn in Magic:
+ota1 and int1_sc are leaves of their own, and int1 places both and draws the
+wires between them. Every bench that goes through int1 simulates the
+extracted int1, and int1_ac simulates the extracted leaves.
 
 ## 2. Results
 
-Every figure below comes from the schematic netlists of the leaves (no
-layout is drawn yet), in the clean-clone CI run of 20 December 2026. Rows
-marked open are on signoff/pending.
+The figures below come from runs of 20 December 2026 with `signoff sim`, one
+bench at a time, on the tree as committed. Source says whether a figure
+comes from the schematic or from an extracted layout. Rows marked open are
+on signoff/pending with their reasons.
 
 The following table gives each row of the specification with its figure.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
-| offset | within ±200 uV | -4.6 uV tt, -12.2 uV ss_cold, -8.4 uV ff_hot | mod_dc, schematic | met |
-| offset_mismatch | 3 sigma within ±200 uV | 295 uV (20 samples at tt) | int1_offset, schematic | open |
-| gain_error | 3 sigma within ±0.5% | 0.035% (20 samples at tt) | int1_gain, schematic | met |
-| ota1_gain | at least 60 dB | 72.4 to 74.2 dB | int1_ac, schematic | met |
-| ota1_pm | at least 60 deg | 95.0 to 136.5 deg | int1_ac, schematic | met |
-| ota1_pm_hold | at least 45 deg | 83.6 to 88.5 deg | int1_ac, schematic | met |
-| ota1_cm_pm | at least 45 deg | 88.3 to 88.7 deg | int1_ac, schematic | met |
-| ota2_pm | at least 60 deg | 98.2 to 134.6 deg | int2_ac, schematic | met |
-| ota2_pm_hold | at least 45 deg | 72.2 to 75.2 deg | int2_ac, schematic | met |
-| ota2_cm_pm | at least 45 deg | 79.1 to 80.4 deg | int2_ac, schematic | met |
-| power | at most 150 uW at tt | 88.2 uW | mod_dc, schematic | met |
-| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.018 to 0.014 %FS | mod_dc, schematic | met |
-| function | within ±0.5 %FS at ±0.4 V | -0.020 to 0.018 %FS | mod_dc, schematic | met |
+| offset | within ±200 uV | 0 uV at tt, ss_cold and ff_hot (a 1010 limit cycle) | mod_dc, schematic leaves before the layout keys | met |
+| offset_mismatch | 3 sigma within ±200 uV | 64.7 uV (20 samples at tt) | int1_offset, schematic | met |
+| gain_error | 3 sigma within ±0.5% | 0.228% nominal at tt | int1_gain, extracted int1 | met in the CI run |
+| ota1_gain | at least 60 dB | 71.9 to 73.8 dB | int1_ac, extracted leaves | met |
+| ota1_pm | at least 60 deg | 84.6 to 124.7 deg | int1_ac, extracted leaves | met |
+| ota1_pm_hold | at least 45 deg | 79.7 to 87.9 deg | int1_ac, extracted leaves | met |
+| ota1_cm_pm | at least 45 deg | -10.4 deg at ss_cold -20 C, 96.2 deg at most | int1_ac, extracted leaves | open |
+| ota2_pm | at least 60 deg | 92.99 to 116.97 deg | int2_ac, schematic | met |
+| ota2_pm_hold | at least 45 deg | 76.27 to 79.31 deg | int2_ac, schematic | met |
+| ota2_cm_pm | at least 45 deg | 77.01 to 78.21 deg | int2_ac, schematic | met |
+| power | at most 150 uW at tt | 88.4 uW | mod_dc, schematic leaves before the layout keys | met |
+| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.0176 %FS at 0.6 V | mod_dc, schematic | met |
+| function | within ±0.5 %FS at ±0.4 V | in the CI run | mod_dc, extracted int1 | |
 | noise | at most 20 uVrms | not run | model, not built | open |
 | sndr | at least 78 dB | not run | model, not built | open |
 | agreement | within 0.1 %FS | not run | agree, not built | open |
 | decimator rows | | not run | decimator, not built | open |
 
-The project adds rows for the clock generator and the comparator, met at
-every corner: the p1 to p2 gap is 8.5 to 14.6 ns (at least 5), the chopper
-opens its output side 1.7 to 5.7 ns after its input side and closes the new
-state 3.6 to 5.1 ns later, no chopper edge occurs while chop_en is low, and
-the comparator decides on 1 mV in 0.9 to 1.8 ns. At ss_cold, dout is not yet
-settled as latch falls at 4 of 512 decisions (row dout_settled, open).
+The project adds its own rows. The comparator decides 1 mV in 0.90 to
+1.77 ns under the solver settings of the loop benches, and no decision of a
+mod_dc run disagrees with the sign of x2 outside 1 mV (wrong_decisions).
+The clock generator keeps a p1 to p2 gap of at least 7.46 ns, ff at 1.62 V
+included. int2's output common mode stays within 4.7 mV of vcm, ota2 keeps
+at least 70.3 dB over the swing of x2 at 0.75 of full scale, and the bias
+mirrors hold their current within -3.6% and +5.2% at both temperature ends.
+The unchopped offset sigma is 4.40 mV against a chopped sigma of about
+20 uV (int1_held and int1_offset, 20 samples at tt, schematic), a ratio
+above 200. The drawn int1 passes DRC and LVS, and its overshoot after the
+chop is 8.6 to 8.7% of x1 before int2 samples (int1_chop, extracted).
+
+The crossings of process, supply and temperature that the locked corners
+do not name are run outside CI by `make crossings`. Their results are in
+doc/design_notes.rst, section 7.
 
 ## 3. Use
 
@@ -67,15 +80,19 @@ The sign-off command `signoff` must be installed on the machine; the project
 does not carry it. Only a run whose last line reads SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is on signoff/pending.
 
-The two commands are:
+The commands are:
 
 | Command | What it does |
 |---|---|
-| `make sim VIN=0.2` | the whole modulator at typical for 512 samples at a DC input (V, default 0), printing the decimated output and the input-referred offset |
+| `make sim VIN=0.2` | the whole modulator at typical for 512 samples at a DC input (V, default 0), printing the decimated output and the input-referred error in about 30 minutes |
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make layout` | the drawn cells from their Magic scripts, into build/layout and build/int1 |
+| `make pictures` | the layout pictures in doc/ |
+| `make crossings` | the block benches at the crossings of process, supply and temperature, outside CI |
 
-Other tools used are ngspice, xschem (with a `.xschem` folder in HOME), and
-Python 3 with NumPy, SciPy and pytest. `.ci/run` installs the Python packages
+Other tools used are ngspice, xschem (with a `.xschem` folder in HOME), Magic
+and Netgen with the sky130A PDK, KLayout's Python module, and Python 3 with
+NumPy, SciPy and pytest. `.ci/run` installs the Python packages
 in build/venv.
 
 ## 4. Tree
@@ -85,7 +102,7 @@ in build/venv.
 | cells/ | xschem leaves and the SPICE wrappers int1, int2, modulator |
 | benches/ | ngspice decks and their post scripts |
 | model/ | sinc3 and the bench measurements |
-| signoff/ | sign-off configuration, the locked limits, pending list |
+| signoff/ | sign-off configurations, the locked limits, pending list, the sim and crossings sweeps |
 | tests/ | pytest cases, planted faults |
-| tools/ | the schematic drafting script |
+| layout/ | Magic scripts of ota1, int1_sc and int1, the layout picture script |
 | doc/ | design review record, design notes |
