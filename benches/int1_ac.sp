@@ -87,7 +87,11 @@ lbreakc cmfb_sc cmfb 1T
 cinjc cmfb injc 1m
 vinjc injc 0 dc 0 ac 0
 * Extracted leaves add enough nodes that Newton loses the operating point from a start
-* at mid-rail alone, so the OTA's inner nodes and cmfb get their tt levels too.
+* at mid-rail alone, so the OTA's inner nodes and cmfb get their tt levels too. Their
+* floating metal pieces, tied only by femtofarads, left the hold-phase common-mode AC
+* run ill-conditioned (its loop gain jumped by 50 dB from point to point), so every node
+* gets a 1 TOhm shunt, far above the 20 GOhm of Cint at 1 Hz.
+.options rshunt=1e12
 .nodeset v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9 v(inp)=0.9 v(inn)=0.9
 .nodeset v(cmfb)=0.74 v(cmfb_sc)=0.74 v(xota.tail)=0.39 v(xota.sn)=0.32 v(xota.sp)=0.32
 .nodeset v(xota.fn)=1.45 v(xota.fp)=1.45 v(xota.on)=0.9 v(xota.op)=0.9 v(xota.gn)=0.9 v(xota.gp)=0.9

@@ -24,6 +24,12 @@ The first vbcn diode (W=0.5 L=4) left the unit sink's drain at 0.16 V, in
 triode at ss_cold. A longer diode (W=0.5 L=5) at 2.5 uA lifts it to 0.28 to
 0.30 V at every corner.
 
+bias is simulated at both temperature ends of every corner by bias_op. The
+bench loads each output with a cascoded unit mirror whose drain sits at vcm
+or 0.4 V from a rail, and reads the currents at the end of a 40 us
+transient. The unit current stays within -3.6% and +5.2% of 2.5 uA, and at
+most 0.34% of it is lost at the range edge. No change was needed.
+
 1.2 int1
 --------
 
@@ -56,6 +62,41 @@ The gate load copied onto the common-mode return node was first guessed at
 60 fF. The operating point gives 2 x 51 fF, and with 100 fF the common-mode
 phase margin moved from about 76 to 79 degrees.
 
+The output range of ota2 is simulated by int2_swing, a DC sweep in the
+arrangement of int2_ac. Sources in the DC feedback path set the
+differential output, and the common-mode servo holds the output common
+mode 10 mV above or below vcm. A 1 Hz AC point gives the gain at each step.
+With the first cut's capacitors x2 peaks at 0.70 V differential at 0.75 of
+full scale, so one output must reach 1.26 V. At ss_cold ota2 kept 53.1 dB
+there at -20 C, and 44.7 dB at 85 C, where the range ends at 1.20 V. A
+wider range would need a lower PMOS cascode bias, which ota1 shares. Cs2 and
+Cdac2 were therefore halved to 0.25 pF and 0.125 pF. This halves x2 and
+leaves the loop's transfer unchanged, because the comparator reads only the
+sign of x2. The least gain over the swing is now 70.3 dB. Cdac2 is one MIM
+capacitor of 11 x 5.425 um, half of an 11 x 11 um unit once the PDK's
+0.15 um edge growth is counted.
+
+In a clocked transient (int2_cm) the first cut's output common mode sat
++3.6 mV from vcm at tt, +7.4 mV at ss_cold and -11.4 mV at ff_hot as the
+comparator read it. The folding sources and the tail of ota2 (L = 2 um)
+were scaled by channel length from the bias diodes (L = 3.65 and 4.5 um),
+so the cmfb voltage at which ota2 balances sat 4.4 mV above vbn at -20 C
+and 8.7 mV below it at 85 C. The sources and the tail are now two fingers
+of the bias units at the units' own length, which holds cmfb within 2.1 mV
+of vbn at every corner and both temperature ends. The sources are 11.75 um
+wide, not 12 um, because at 12 um cmfb sat 3.5 to 5.5 mV high.
+
+The switch that joins the refresh capacitor to cmfb released its channel
+charge onto the sense capacitors as p2 ended, which shifted the output
+common mode for the whole of p1 (8.9 mV at sf, 1.62 V and -20 C). The sense
+capacitors are now 100 fF and the refresh capacitors 50 fF, the switches on
+the cmfb side are NMOS alone (their nodes sit at 0.73 to 0.82 V), and the
+switch to cmfb opens on p2d, before the output side. The error is now
+0.8 to 4.7 mV at every corner and crossing.
+
+int2_cm reads the common mode 5 ns before latch rises, because the
+StrongARM's kickback pulled it down by up to 67 mV while latch was high.
+
 1.4 clockgen
 ------------
 
@@ -77,7 +118,9 @@ even at 20 mV, because ngspice covered the regeneration in one or two steps.
 comparator_tran caps its step at 20 ps. The modulator benches keep the 20 ns
 cap, and their DC figures (section 2) show a working loop, but the decisions
 on small int2 outputs there may be set by the solver. This is open until
-the model's noise figures are compared with a run at trtol = 1.
+the model's noise figures are compared with a run at trtol = 1. Section 1.9
+gives the settings that now make the loop benches decide correctly, and
+comparator_tran runs under them.
 
 1.6 int1 benches
 ----------------
@@ -104,7 +147,10 @@ at which the value as latch falls differs. The count is held to zero by the
 project row dout_settled, which is open at ss_cold. The cause is not found
 yet. The glitch starts at the clock edge that opens p1, while the StrongARM is
 still in its evaluation phase, which points to a decision that was not fully
-regenerated under the 20 ns time step cap.
+regenerated under the 20 ns time step cap. With the solver settings of section 1.9 no
+glitch occurs at ss_cold in 512 decisions at zero input, so the cause was
+the solver's step over the regeneration, the same as for the wrong
+decisions.
 
 1.8 Schematic drafting
 ----------------------
@@ -117,7 +163,7 @@ symbol's defaults unless the draft sets them, and every leaf was redrawn.
 clockgen, dacdrv and comparator set nrd=0 nrs=0 on purpose, as drafted.
 
 1.9 Comparator decisions in loop runs
-------------------------------------
+-------------------------------------
 
 In whole-modulator runs of 24 to 48 samples, 8 or 9 of 44 decisions at
 every corner disagreed with the sign of x2 as latch rose, at 16 to 164 mV
@@ -204,6 +250,56 @@ A full-scale input that stepped in the middle of p1 gave the minimum
 top-plate switch half a phase to settle, and int1_gain read -0.34% at
 ss_cold. The input now steps in the middle of p2, while Cs is held at vcm.
 
+1.12 Drawn core
+---------------
+
+Every device from Magic's generator carries its own guard ring. With the
+ring's metal on, the contacts of two abutting rings landed 0.05 um apart and
+broke mcon.2 and met1.2, so the ring metal is left off and the rings of a
+row merge into one ring of local interconnect, tied to its body net at both
+ends. The generator's bottom gate contact left a metal1 island below the
+minimum area (met1.6), so only the top contact is drawn. At an 18 um pitch
+the MIM bottom plates were 1.14 um apart against the 1.2 um of capm.2b, and
+the unit pitch is now 18.5 um. A 0.42 um PMOS finger between two wide ones
+left an n-well notch under nwell.2a, so each PMOS row sits in one n-well.
+
+In the first extraction of int1_sc the p1 clock tracks crossed only the
+p-side spines and the p2 tracks only the n-side spines, so the floating top
+plates picked up 0.11 fF more of one clock than of the other, about 100 uV
+of offset. Shared nets now get a spine on both sides, and the tracks of
+every channel mirror each other about the middle pair.
+
+With the extracted int1_sc, int1_gain read 1.03% at tt against 0.00002% on
+the schematic. The wiring of the Cs bottom plate coupled 103.0 fF to the top
+plate and that of the Cdac bottom plate 83.4 fF, because the Cs track ran
+next to the top-plate track in every channel and the Cdac track one place
+further out. The channel order now puts the top-plate track between the two
+bottom-plate tracks. They couple 163.5 and 163.6 fF on the p side and
+163.7 and 163.1 fF on the n side, and int1_gain reads 0.228% at tt on the
+drawn int1. The Cs track now also couples 20 fF to the summing node, a
+charge that returns each sample and moves no DC figure. The rest of the
+0.228% is not yet traced.
+
+With the extracted leaves, the operating point of int1_ac failed at tt and
+ff_hot at -20 C and fell back to a transient one, in which the 1 TH break
+inductors are open. The OTA's inner nodes and cmfb now get node sets at
+their tt levels. The hold-phase common-mode AC run then read -10 deg of
+margin at ss_cold and -20 C, with a loop gain that jumped by tens of dB from
+point to point. The floating metal pieces of the extraction are tied only by
+femtofarads and signoff's 1e15 Ohm, which left that AC matrix
+ill-conditioned. int1_ac now shunts every node with 1 TOhm, and reads 93.6
+to 96.2 deg of common-mode margin at every corner. The first cut's bench
+took the phase of cph unwrapped, which would have hidden such a reading as a
+margin of several hundred degrees, so the phases are now wrapped into
+(-360, 0] before each margin.
+
+The nominal offset of the drawn int1 is 23.5 uV at tt with both DAC
+patterns, against 0.07 uV on the schematic and the project's 20 uV. The
+leaves' own wiring is not balanced (sump 64.1 fF and sumn 61.7 fF to vss,
+outp 756 fF and outn 741 fF in all, and the input gate of ota1 couples
+1.2 fF to its own output on one side against 0.3 fF on the other). The
+cause is not isolated yet, and the row offset_nominal is open.
+
 2. Whole modulator at typical
 =============================
 
@@ -268,35 +364,37 @@ comparison at reltol 1e-4 was not repeated with the present bench.
 4. CPU time
 ===========
 
-The clean-clone CI run of 20 December 2026 took 3970 s on 8 cores, 66
-minutes, of which the spec check took 3963 s. An earlier whole run took 85
-minutes while other simulations shared the machine. Either is more than twice
-the 30 minutes that CI aims at. A 512-sample mod_dc run took 1322 s at tt with
-two runs side by side, and 1449 to 1615 s at every corner, ss_cold included,
-with eight side by side, so the cores do not scale linearly.
+The first clean-clone CI run took 3970 s on 8 cores. mod_dc (11 runs of
+1449 to 1615 s) and int1_offset (22 runs of 385 to 510 s) made up most of
+it. The following table gives one run of each changed bench at tt before
+and after each change, as ngspice's analysis time on a shared machine.
 
-The following table gives the time of each bench in the clean-clone run,
-from the time stamps of its deck and log.
+=================  ======================================  ===========  ========
+Bench              Change                                  Points a     Seconds
+                                                           sample
+=================  ======================================  ===========  ========
+int1_offset        first cut (Sparse, XSPICE pattern,      639          296
+                   32 settling samples)
+int1_offset        KLU                                     639          235
+int1_offset        PWL bit lines                           356          104
+int1_offset        8 settling samples, phase probe         360          91
+int1_gain          first cut                               602          60.6
+int1_gain          KLU, PWL sources, phase probe           342          26.8
+mod_dc             first cut (Sparse, trtol 7, 20 ns cap)  390          1449 to
+                                                                        1615
+mod_dc             KLU, trtol 1, chgtol 3e-15, 100 ns cap  690          1488 to
+                                                                        1560
+comparator_tran    first cut (20 ps cap)                                50 to 71
+comparator_tran    loop settings (100 ns cap)                           under 2
+=================  ======================================  ===========  ========
 
-=================  ======  ===============  ===========
-Bench              Runs    Each (s)         Sum (min)
-=================  ======  ===============  ===========
-mod_dc             11      1449 to 1615     285
-int1_offset        22      385 to 510       164
-int1_gain          20      107 to 147       40
-comparator_tran    3       50 to 71         3
-clockgen_tran      3       12 to 15         1
-int1_ac            6       1 to 2           under 1
-int2_ac            6       1 to 2           under 1
-=================  ======  ===============  ===========
-
-The planted fault reran int1_ac in 4 s. A run of mod_dc has about 390 time
-points a sample, set by about 30 edge clusters, so the 20 ns cap costs little,
-and a 100 ns cap saved only 28% in a 70 us trial. int1_offset carries int2 as
-its load, which costs about 11% in a 60 us trial. The budget of the plan is
-therefore reset to about 66 minutes of CI on 8 cores. A machine with 2 cores
-would take about four times as long, past the 120-minute limit of CI, so the
-model and agree work must first bring the long runs down.
+The mod_dc runs were made three side by side with schematic leaves. The
+correct comparator costs about 1.8 times the time points of the first cut,
+and KLU and the wider step cap take back the time. Cutting the settling
+samples of int1_offset from 32 to 8 moved the nominal offset by less than
+1 uV and the mean of x1 by less than 0.01 mV, and the 64-sample window is
+kept. A mod_dc run with extracted ota1 and int1_sc took 1633 s on one core
+against 1294 s with the schematic leaves of the same tree.
 
 5. Offset in mismatch
 =====================
@@ -374,24 +472,82 @@ the stretch row (50 uV) is missed. The nominal offset with the attempt 2
 sizes is within 0.9 uV at tt, ss_cold and ff_hot with both DAC patterns,
 and the nominal gain error is -0.012% at ss_cold and -0.0001% at ff_hot.
 
-6. Open problems
+6. Corners and crossings
+========================
+
+The crossings of process, supply and temperature that the locked corners do
+not name were run once, outside CI, on each block's shortest bench:
+bias_op, int2_ac, int2_swing, int2_cm, comparator_tran, clockgen_tran and
+int1_ac (extracted leaves). ss at 1.62 V and 85 C and ff at 1.62 V are the
+locked corners with `at`, and the rows that hold them are in
+signoff/rhoven.toml (int2_common_mode_ff_low, clock_nonoverlap_ff_low,
+clock_nonoverlap_ss_hot, and every row with both temperature ends). The
+mixed processes and the passives of the opposite extreme have corners of
+their own in signoff/sweeps/crossings.toml (`make crossings`).
+
+The following table gives the least margin of each block at the crossings
+(schematic leaves except int1_ac).
+
+=========================  ==================================  ==============
+Block and bench            Worst figure                        Where
+=========================  ==================================  ==============
+bias (bias_op)             -4.16% current, 0.34% drop          sf 1.62 V 85 C
+int2 (int2_ac)             75.42 deg in the hold phase         ss low RC
+ota2 (int2_swing)          70.27 dB over the swing             ff 1.62 V 85 C
+int2 (int2_cm)             4.68 mV common-mode error           sf 1.62 V -20 C
+comparator                 1.765 ns decision at 1 mV           ss low RC
+clockgen                   7.46 ns p1 to p2 gap                ff 1.62 V -20 C
+int1 (int1_ac)             83.3 deg, 78.8 deg in the hold      ss low RC
+                           phase
+int1 (int1_ac)             70.4 dB                             sf 1.62 V -20 C
+=========================  ==================================  ==============
+
+Every crossing passes. int1_ac first read -952.6 deg of common-mode margin
+at fs, 1.62 V, 85 C and -539.3 deg at ss with low passives, which was the
+ill-conditioned AC run of section 1.12. After its fix it reads 94.3 deg at
+both. The int1 benches were also run at ss, 1.62 V, 85 C and ff, 1.62 V,
+-20 C with the resized switches: int1_gain read +0.0003% and -0.0002%, and
+the nominal offset -2.6 uV and 0.8 uV (schematic).
+
+7. Layout
+=========
+
+ota1, int1_sc and int1 are drawn by the Magic scripts in layout/ and each
+passes signoff's DRC (KLayout and Magic) and LVS in a configuration of its
+own. The input pair of ota1 is four units a side in two rows of ABBA and
+BAAB, and the choppers are mirrored about the axis. The 48 MIM units of
+int1_sc sit in a 6 by 8 common-centroid array with a ring of 32 dummies,
+and every group's centroid falls on the array centre. int1 places both
+leaves and draws the wires between them, sump and sumn on one track height
+mirrored about the axis.
+
+The following table gives each drawn cell (signoff run, extracted).
+
+=========  ===========  ===========  =======================================
+Cell       Area (um2)   Wiring (fF)  Row
+=========  ===========  ===========  =======================================
+ota1       5008         294          ota1_dc_gain, 72.1 to 73.8 dB
+int1_sc    67961        3754         int1_sc_pm, 89.8 to 122.8 deg
+int1       93003        4853         int1_chop_overshoot, 8.6 to 8.7%
+=========  ===========  ===========  =======================================
+
+The chop kicks x1 by 8.7% of its value on the extracted int1, against 4.5%
+on the schematic, and recovers in about 80 ns without ringing, so int2
+samples a settled value. The increase comes from the leaves' own wiring.
+The planted layout fault joins the Cdac units of the p side to the Cs bottom
+plate, and LVS of int1_sc fails with it.
+
+8. Open problems
 ================
 
-The first cut leaves these problems open. Each is also on signoff/pending.
+These problems are open. Each is also on signoff/pending.
 
-- clockgen has 97 devices against the 80 of its budget. Removing the latch
-  keepers and the delay capacitors would reach 80 at some cost in margin at
-  ff_hot.
+- The nominal offset of the drawn int1 reads 23.5 uV against the project's
+  20 uV (section 1.12).
+- clockgen has 97 devices against the 80 of its budget.
 - The 3 ns delays of clockgen spread from 1.7 ns at ff_hot to 6.9 ns at
   ss_cold, because they come from short-channel PMOS devices.
-- The p1 top-plate and vcm switches of int1_sc are 5.6 kOhm at tt and
-  24 kOhm at ss_cold. The offset budget assumes about 30 kOhm, and a longer
-  channel would add charge.
-- The SC CMFB of int2 leaves the output common mode 4 mV low at tt, 7 to
-  10 mV high at ss_cold and 17 to 24 mV low at ff_hot in a bench-clocked
-  transient. int2_ac cannot show it, since its servo forces the common mode.
-- The upper output limit of ota2 is estimated at 1.17 V at ss_cold, below the
-  1.25 V that 0.75 of full scale needs.
-- The chopped offset of int1 in mismatch is 295 uV at 3 sigma, against
-  the 80 uV of chopped residual in the budget.
-- At ss_cold dout is not settled as latch falls at 4 of 512 decisions.
+- ota1 and int1 keep the ports ch0b and ch1b, which drive no device since
+  the input chopper is NMOS only.
+- The held-chopper bench holds state 0 only, because chop_en cannot hold
+  state 1.
