@@ -45,8 +45,8 @@ The following table gives each row of the specification with its figure.
 | gain_error | 3 sigma within ±0.5% | 0.228% nominal at tt | int1_gain, extracted int1 | met in the CI run |
 | ota1_gain | at least 60 dB | 71.9 to 73.8 dB | int1_ac, extracted leaves | met |
 | ota1_pm | at least 60 deg | 84.6 to 124.7 deg | int1_ac, extracted leaves | met |
-| ota1_pm_hold | at least 45 deg | 79.7 to 87.9 deg | int1_ac, extracted leaves | met |
-| ota1_cm_pm | at least 45 deg | -10.4 deg at ss_cold -20 C, 96.2 deg at most | int1_ac, extracted leaves | open |
+| ota1_pm_hold | at least 45 deg | 79.8 to 87.9 deg | int1_ac, extracted leaves | met |
+| ota1_cm_pm | at least 45 deg | 93.6 to 96.2 deg | int1_ac, extracted leaves | met |
 | ota2_pm | at least 60 deg | 92.99 to 116.97 deg | int2_ac, schematic | met |
 | ota2_pm_hold | at least 45 deg | 76.27 to 79.31 deg | int2_ac, schematic | met |
 | ota2_cm_pm | at least 45 deg | 77.01 to 78.21 deg | int2_ac, schematic | met |
@@ -68,7 +68,9 @@ mirrors hold their current within -3.6% and +5.2% at both temperature ends.
 The unchopped offset sigma is 4.40 mV against a chopped sigma of about
 20 uV (int1_held and int1_offset, 20 samples at tt, schematic), a ratio
 above 200. The drawn int1 passes DRC and LVS, and its overshoot after the
-chop is 8.6 to 8.7% of x1 before int2 samples (int1_chop, extracted).
+chop is 8.6 to 8.7% of x1 before int2 samples (int1_chop, extracted). The
+nominal offset of the drawn int1 reads 23.5 uV at tt with both DAC patterns,
+over the project's 20 uV (offset_nominal, open).
 
 The crossings of process, supply and temperature that the locked corners
 do not name are run outside CI by `make crossings`. Their results are in
