@@ -53,8 +53,10 @@ and the test or run that covers it. A row whose run is not built yet says so.
      - minor
      - Random terms add by root-sum-square, p1 top-plate and vcm switches
        sized near 30 kOhm, 3 sigma target 160 uV.
-     - offset_mismatch (int1_offset, 20 samples, open at 295 uV);
-       the run with only the switches mismatched is not built yet
+     - offset_mismatch (int1_offset, 20 samples, 64.7 uV after the
+       resize), the share of each switch group by a threshold step on one
+       device (design notes, section 5); no run with only the switches
+       mismatched was made
    * - R5
      - With p2d and p2 opening together, a DAC switch opening first sends
        about 3 fC through Cdac into Cint, a 0.2% gain error that depends on
@@ -70,7 +72,8 @@ and the test or run that covers it. A row whose run is not built yet says so.
      - minor
      - chop_en input on clockgen and the modulator, low holds state 0.
      - clockgen_tran (chop_edges_held, both directions after release);
-       the held-chopper mismatch bench is not built yet
+       int1_held in mismatch with the chopper held in state 0, and the goal
+       held_ratio. State 1 cannot be held and is not run
    * - R7
      - In p1 the feedback factor of int1 is about 0.94 and the crossover
        about 3.4 times higher than in p2, so 60 degrees in p2 can be 27 in
@@ -78,9 +81,9 @@ and the test or run that covers it. A row whose run is not built yet says so.
      - serious
      - Rows ota1_pm_hold and ota2_pm_hold, AC benches in both phases.
      - int1_ac and int2_ac (pm_hold_deg) at every corner and both
-       temperature ends: at least 83.6 degrees for int1 and 72.2 for int2.
-       A transient of int1 with bench clocks showed 1.1% overshoot after the
-       chop; that run is not part of CI
+       temperature ends, and int1_chop in signoff/int1.toml, which holds
+       the overshoot after the chop to 10% on the extracted int1 (8.6 to
+       8.7%)
    * - R8
      - With the switches held, the summing nodes and cmfb see only
        capacitors and gates, so the AC benches had no operating point.
@@ -139,7 +142,8 @@ Two more cases were found by reading the plan. Both held for it.
      - A drawn int1 parent cell places and routes both leaves, passes DRC,
        LVS and extraction, and its netlist serves the int1 and modulator
        benches.
-     - Not built yet (layout), listed in signoff/pending.
+     - layout/int1.tcl, which passes DRC and LVS in signoff/int1.toml.
+       The int1 and modulator benches simulate its extraction.
 
 3. Review of the first cut and second review
 ============================================
