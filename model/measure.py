@@ -154,6 +154,18 @@ def sample_ends(time, latch, vdd, count, start=0.0):
     return edges[-count:]
 
 
+def _integrator_run(states, pattern):
+    states = np.asarray(states, dtype=float)
+    pattern = np.asarray(pattern, dtype=float)
+    if states.size != pattern.size + 1 or pattern.size < 8:
+        raise BadWaveform(f"{states.size} states for {pattern.size} steps")
+    if not np.isin(pattern, (-1, 1)).all() or abs(pattern.sum()) > 0:
+        raise BadWaveform("the DAC pattern must be balanced +1 and -1")
+    if not np.all(np.isfinite(states)):
+        raise BadWaveform("x1 is not finite")
+    return states, pattern
+
+
 def integrator_offset(states, pattern, a1=A1):
     """Input-referred offset (V) of a first-integrator run.
 
@@ -164,12 +176,7 @@ def integrator_offset(states, pattern, a1=A1):
 
     so the finite-gain leak of the integrator cannot pose as offset.
     """
-    states = np.asarray(states, dtype=float)
-    pattern = np.asarray(pattern, dtype=float)
-    if states.size != pattern.size + 1 or pattern.size < 8:
-        raise BadWaveform(f"{states.size} states for {pattern.size} steps")
-    if not np.isin(pattern, (-1, 1)).all() or abs(pattern.sum()) > 0:
-        raise BadWaveform("the DAC pattern must be balanced +1 and -1")
+    states, pattern = _integrator_run(states, pattern)
     steps = np.diff(states)
     basis = np.column_stack([np.ones(pattern.size), -pattern, -states[:-1]])
     (intercept, _, _), *_ = np.linalg.lstsq(basis, steps, rcond=None)
@@ -190,14 +197,7 @@ def integrator_fit(states, pattern, a1=A1):
     x1 ramps by the offset itself, so the residual stands in for the check of
     its mean.
     """
-    states = np.asarray(states, dtype=float)
-    pattern = np.asarray(pattern, dtype=float)
-    if states.size != pattern.size + 1 or pattern.size < 8:
-        raise BadWaveform(f"{states.size} states for {pattern.size} steps")
-    if not np.isin(pattern, (-1, 1)).all() or abs(pattern.sum()) > 0:
-        raise BadWaveform("the DAC pattern must be balanced +1 and -1")
-    if not np.all(np.isfinite(states)):
-        raise BadWaveform("x1 is not finite")
+    states, pattern = _integrator_run(states, pattern)
     steps = np.diff(states)
     basis = np.column_stack([np.ones(pattern.size), -pattern, -states[:-1], np.diff(states**2)])
     solution, *_ = np.linalg.lstsq(basis, steps, rcond=None)
