@@ -300,36 +300,36 @@ outp 756 fF and outn 741 fF in all, and the input gate of ota1 couples
 1.2 fF to its own output on one side against 0.3 fF on the other). The
 cause is not isolated yet, and the row offset_nominal is open.
 
-2. Whole modulator at typical
-=============================
+2. Whole modulator
+==================
 
-The whole modulator converts at every corner. The figures below come from the
-mod_dc runs of the clean-clone CI run of 20 December 2026 (schematic
-netlists, 512 samples after a supply ramp, sinc3 word over samples 130 to
-511).
+The whole modulator converts at every corner with the extracted int1. The
+figures below come from the mod_dc runs of the clean-clone CI run of
+20 December 2026 (512 samples after a supply ramp, sinc3 word over samples
+130 to 511, solver settings of section 1.9).
 
 The following table gives the decimated DC error at each input and corner.
 
 =========  =========  ==============  =============  =============
 Corner     vin (V)    vout (V)        error (%FS)    power (uW)
 =========  =========  ==============  =============  =============
-tt         -0.6       -0.599891       0.0136         88.28
-tt         -0.4       -0.399957       0.0053         88.40
-tt         0          -0.0000046      -0.0006        88.17
-tt         +0.4       0.399954        -0.0057        88.25
-tt         +0.6       0.599860        -0.0175        88.40
-ss_cold    -0.4       -0.399860       0.0176         79.92
-ss_cold    0          -0.0000122      -0.0015        80.10
-ss_cold    +0.4       0.399844        -0.0196        79.86
-ff_hot     -0.4       -0.399912       0.0110         100.77
-ff_hot     0          -0.0000084      -0.0011        100.91
-ff_hot     +0.4       0.399928        -0.0090        100.77
+tt         -0.6       -0.601122       -0.1403        89.40
+tt         -0.4       -0.400732       -0.0916        89.41
+tt         0          0.0000259       0.0032         89.40
+tt         +0.4       0.400764        0.0955         89.40
+tt         +0.6       0.601151        0.1439         89.40
+ss_cold    -0.4       -0.400925       -0.1156        81.04
+ss_cold    0          0.0000214       0.0027         81.03
+ff_hot     0          0.0000435       0.0054         102.00
 =========  =========  ==============  =============  =============
 
-The offset at zero input is -4.6 uV at tt, -12.2 uV at ss_cold and -8.4 uV at
-ff_hot. The error follows a gain error of about -0.03%, close to the 1/A0 that
-the finite gain of ota1 adds to the DC transfer. Power includes the bench bias current
-times vdd.
+The runs at ss_cold +0.4 V and ff_hot -0.4 and +0.4 V read -0.1156 to
+0.1147 %FS in all (row function). No run has a wrong decision or an
+unsettled dout. The error follows a gain of about 1.0019, which comes from
+the extracted int1, whose Cs charge exceeds its Cdac charge by 0.23%
+(section 1.12). With schematic leaves the same bench read 0 uV at every
+corner at zero input, because the loop settled into the 1010 limit cycle.
+Power includes the bench bias current times vdd.
 
 3. Offset extraction checks
 ===========================
@@ -395,6 +395,32 @@ samples of int1_offset from 32 to 8 moved the nominal offset by less than
 1 uV and the mean of x1 by less than 0.01 mV, and the 64-sample window is
 kept. A mod_dc run with extracted ota1 and int1_sc took 1633 s on one core
 against 1294 s with the schematic leaves of the same tree.
+
+The clean-clone CI run of 20 December 2026 took 2603 s on 8 cores (43
+minutes, against 66 for the first cut), with the drawn core. The following
+table gives the time of each bench in that run, from the time stamps of its
+deck and log.
+
+=================  ======  ===============  ===========
+Bench              Runs    Each (s)         Sum (min)
+=================  ======  ===============  ===========
+mod_dc             11      1152 to 1390     238
+int1_offset        22      75 to 96         32
+int1_gain          20      31 to 38         12
+int1_held          20      21 to 23         7
+int2_cm            8       48 to 53         7
+int2_swing         6       2 to 22          1
+clockgen_tran      6       5 to 6           under 1
+int1_ac            6       1 to 4           under 1
+comparator_tran    3       under 1          under 1
+int2_ac            6       under 1          under 1
+bias_op            6       under 1          under 1
+=================  ======  ===============  ===========
+
+The three drawn cells took about 2 minutes of the run with their DRC, LVS,
+extraction and rows, and the planted faults 11 s. mod_dc holds 80% of the
+simulation time, and its eleven runs fill two waves on 8 cores. A machine
+with 2 cores would take about 2.5 hours, past the 120-minute limit of CI.
 
 5. Offset in mismatch
 =====================

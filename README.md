@@ -31,46 +31,53 @@ extracted int1, and int1_ac simulates the extracted leaves.
 
 ## 2. Results
 
-The figures below come from runs of 20 December 2026 with `signoff sim`, one
-bench at a time, on the tree as committed. Source says whether a figure
-comes from the schematic or from an extracted layout. Rows marked open are
-on signoff/pending with their reasons.
+Every figure below comes from the clean-clone CI run of 20 December 2026
+(.ci/run, 2603 s on 8 cores) unless the row names another run. The int1,
+int1_offset, int1_gain and mod_dc benches simulate the extracted int1, and
+int1_ac the extracted ota1 and int1_sc. Rows marked open are on
+signoff/pending with their reasons.
 
 The following table gives each row of the specification with its figure.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
-| offset | within ±200 uV | 0 uV at tt, ss_cold and ff_hot (a 1010 limit cycle) | mod_dc, schematic leaves before the layout keys | met |
-| offset_mismatch | 3 sigma within ±200 uV | 64.7 uV (20 samples at tt) | int1_offset, schematic | met |
-| gain_error | 3 sigma within ±0.5% | 0.228% nominal at tt | int1_gain, extracted int1 | met in the CI run |
+| offset | within ±200 uV | 25.9 uV tt, 21.4 uV ss_cold, 43.5 uV ff_hot | mod_dc, extracted int1 | met |
+| offset_mismatch | 3 sigma within ±200 uV | 105.5 uV (mean 30.7 uV, sigma 25.0 uV, 20 samples at tt) | int1_offset, extracted int1 | met |
+| gain_error | 3 sigma within ±0.5% | 0.282% (mean 0.233%, 20 samples at tt) | int1_gain, extracted int1 | met |
 | ota1_gain | at least 60 dB | 71.9 to 73.8 dB | int1_ac, extracted leaves | met |
 | ota1_pm | at least 60 deg | 84.6 to 124.7 deg | int1_ac, extracted leaves | met |
 | ota1_pm_hold | at least 45 deg | 79.8 to 87.9 deg | int1_ac, extracted leaves | met |
 | ota1_cm_pm | at least 45 deg | 93.6 to 96.2 deg | int1_ac, extracted leaves | met |
-| ota2_pm | at least 60 deg | 92.99 to 116.97 deg | int2_ac, schematic | met |
-| ota2_pm_hold | at least 45 deg | 76.27 to 79.31 deg | int2_ac, schematic | met |
-| ota2_cm_pm | at least 45 deg | 77.01 to 78.21 deg | int2_ac, schematic | met |
-| power | at most 150 uW at tt | 88.4 uW | mod_dc, schematic leaves before the layout keys | met |
-| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.0176 %FS at 0.6 V | mod_dc, schematic | met |
-| function | within ±0.5 %FS at ±0.4 V | in the CI run | mod_dc, extracted int1 | |
+| ota2_pm | at least 60 deg | 93.0 to 117.0 deg | int2_ac, schematic | met |
+| ota2_pm_hold | at least 45 deg | 76.3 to 79.3 deg | int2_ac, schematic | met |
+| ota2_cm_pm | at least 45 deg | 77.0 to 78.2 deg | int2_ac, schematic | met |
+| power | at most 150 uW at tt | 89.4 uW | mod_dc, extracted int1 | met |
+| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.140 to 0.144 %FS | mod_dc, extracted int1 | met |
+| function | within ±0.5 %FS at ±0.4 V | -0.116 to 0.115 %FS | mod_dc, extracted int1 | met |
 | noise | at most 20 uVrms | not run | model, not built | open |
 | sndr | at least 78 dB | not run | model, not built | open |
 | agreement | within 0.1 %FS | not run | agree, not built | open |
 | decimator rows | | not run | decimator, not built | open |
 
-The project adds its own rows. The comparator decides 1 mV in 0.90 to
-1.77 ns under the solver settings of the loop benches, and no decision of a
-mod_dc run disagrees with the sign of x2 outside 1 mV (wrong_decisions).
-The clock generator keeps a p1 to p2 gap of at least 7.46 ns, ff at 1.62 V
-included. int2's output common mode stays within 4.7 mV of vcm, ota2 keeps
-at least 70.3 dB over the swing of x2 at 0.75 of full scale, and the bias
-mirrors hold their current within -3.6% and +5.2% at both temperature ends.
-The unchopped offset sigma is 4.40 mV against a chopped sigma of about
-20 uV (int1_held and int1_offset, 20 samples at tt, schematic), a ratio
-above 200. The drawn int1 passes DRC and LVS, and its overshoot after the
-chop is 8.6 to 8.7% of x1 before int2 samples (int1_chop, extracted). The
-nominal offset of the drawn int1 reads 23.5 uV at tt with both DAC patterns,
-over the project's 20 uV (offset_nominal, open).
+The project adds its own rows, all met in the same run but one. The
+comparator decides 1 mV in 0.90 to 1.77 ns under the solver settings of the
+loop benches, and no decision of the eleven mod_dc runs disagrees with the
+sign of x2 outside 1 mV (wrong_decisions), nor is dout unsettled as latch
+falls. The clock generator keeps a p1 to p2 gap of at least 7.46 ns, ff at
+1.62 V included. int2's output common mode stays within 3.6 mV of vcm, ota2
+keeps at least 71.0 dB over the swing of x2 at 0.75 of full scale, and the
+bias mirrors hold their current within -3.6% and +5.2% at both temperature
+ends. The unchopped offset sigma is 4.52 mV against a chopped sigma of
+25.0 uV (int1_held and int1_offset, 20 samples at tt), a ratio of 181
+against the goal of 10. The drawn int1 passes DRC and LVS, and its
+overshoot after the chop is 8.6 to 8.7% of x1 before int2 samples
+(int1_chop, signoff/int1.toml). The nominal offset of the drawn int1 reads
+23.5 uV at tt with both DAC patterns, over the project's 20 uV
+(offset_nominal, open).
+
+The DC transfer shows a gain error of about +0.19%, from the 0.23% by which
+the extracted Cs charge exceeds the Cdac charge in int1 (design notes,
+section 1.12).
 
 The crossings of process, supply and temperature that the locked corners
 do not name are run outside CI by `make crossings`. Their results are in
