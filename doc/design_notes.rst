@@ -297,8 +297,32 @@ The nominal offset of the drawn int1 is 23.5 uV at tt with both DAC
 patterns, against 0.07 uV on the schematic and the project's 20 uV. The
 leaves' own wiring is not balanced (sump 64.1 fF and sumn 61.7 fF to vss,
 outp 756 fF and outn 741 fF in all, and the input gate of ota1 couples
-1.2 fF to its own output on one side against 0.3 fF on the other). The
-cause is not isolated yet, and the row offset_nominal is open.
+1.2 fF to its own output on one side against 0.3 fF on the other). The row
+offset_nominal is open.
+
+The following table gives int1_offset at tt (+--+) with int1_sc extracted,
+ota1 schematic and parts of int1_sc's wiring capacitance taken out of its
+extracted netlist, which localizes the offset.
+
+=============================================  ===========
+Extracted int1_sc                              offset (uV)
+=============================================  ===========
+whole, ota1 schematic                          23.0
+ota1 alone extracted, int1_sc schematic        4.3
+without the wiring of sump and sumn            23.3
+without the wiring of the top plates           7.9
+without the wiring of outp and outn            10.7
+without the top-plate to output coupling       17.3
+without the CMFB network's wiring              20.8
+=============================================  ===========
+
+Most of the offset comes through the top plates. Each top plate couples to
+both outputs, 8.2 fF on the p side against 6.8 fF on the n side, and the
+output common mode moves between the phases, so that part returns no
+charge. The p2 clock also couples 71.2 aF to topp against 65.6 aF to topn,
+about 5 uV. The fix is to balance the top plates' neighbours in the array
+and the channels, which is not done yet.
+
 
 2. Whole modulator
 ==================
