@@ -317,9 +317,9 @@ without the CMFB network's wiring              20.8
 =============================================  ===========
 
 Most of the offset comes through the top plates. Each top plate couples to
-both outputs, 8.2 fF on the p side against 6.8 fF on the n side, and the
-output common mode moves between the phases, so that part returns no
-charge. The p2 clock also couples 71.2 aF to topp against 65.6 aF to topn,
+both outputs, 8.2 fF on the p side against 6.8 fF on the n side, which
+leaves a differential charge wherever the output common mode differs
+between the phases (not yet measured). The p2 clock also couples 71.2 aF to topp against 65.6 aF to topn,
 about 5 uV. The fix is to balance the top plates' neighbours in the array
 and the channels, which is not done yet.
 
