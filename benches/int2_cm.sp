@@ -57,7 +57,7 @@ cwqb doutb 0 10f
 .tran 20n {tstop} 0 100n
 
 .control
-save v(out2p) v(out2n) v(vcm) v(latch) v(vdd)
+save v(out2p) v(out2n) v(vcm) v(latch) v(vdd) v(dout)
 run
 
 * ------------------------------------------------------------------------------
@@ -112,6 +112,7 @@ echo "cm_error_mv = $cm_error_mv"
 echo "cm_upper_mv = $upper"
 echo "cm_lower_mv = $lower"
 echo "x2_peak_v = $x2_peak_v"
+wrdata int2_cm.txt v(dout) v(latch) x2
 .endc
 
 .end

@@ -180,7 +180,9 @@ chgtol = 3e-15 C, with steps capped at 100 ns. comparator_tran runs under
 the same settings and decides 1 mV correctly at every corner, and 0.3 mV in
 a trial. mod_dc counts the decisions whose bit disagrees with the sign of
 x2 as latch rises, outside a band of 1 mV, as wrong_decisions, which the
-project rows wrong_decisions and wrong_decisions_tt hold to zero.
+project rows wrong_decisions and wrong_decisions_tt hold to zero. int2_cm,
+the other bench whose loop the comparator closes, counts them the same way
+(row int2_wrong_decisions).
 
 The following table gives the settings tried. The loop trials are 48
 samples at 0.3 V input at tt, and the comparator trials are comparator_tran

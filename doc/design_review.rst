@@ -170,7 +170,8 @@ that covers it.
      - Every bench with the comparator runs with KLU, trtol = 1 and
        chgtol = 3e-15 C (design notes, section 1.9).
      - Rows wrong_decisions and wrong_decisions_tt (mod_dc, every corner),
-       comparator_tran at 1 mV under the same settings
+       int2_wrong_decisions (int2_cm), comparator_tran at 1 mV under the
+       same settings
    * - F12
      - The clean-clone CI run took 66 minutes and the landing check 83,
        with the model, agree and the drawn core still to come.

@@ -63,7 +63,7 @@ The project adds its own rows, all met in the same run but one. The
 comparator decides 1 mV in 0.90 to 1.77 ns under the solver settings of the
 loop benches, and no decision of the eleven mod_dc runs disagrees with the
 sign of x2 outside 1 mV (wrong_decisions), nor is dout unsettled as latch
-falls. The clock generator keeps a p1 to p2 gap of at least 7.46 ns, ff at
+falls, and none of int2_cm, whose loop the comparator also closes. The clock generator keeps a p1 to p2 gap of at least 7.46 ns, ff at
 1.62 V included. int2's output common mode stays within 3.6 mV of vcm, ota2
 keeps at least 71.0 dB over the swing of x2 at 0.75 of full scale, and the
 bias mirrors hold their current within -3.6% and +5.2% at both temperature
