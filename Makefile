@@ -10,10 +10,10 @@ LEAVES     := bias ota1 int1_sc ota2 int2_sc comparator dacdrv clockgen
 NETLISTS   := $(LEAVES:%=build/cells/%.spice)
 DRAWN      := ota1 int1_sc
 NEIGHBOURS := ota1 int1_sc bias clockgen dacdrv ota2 int2_sc
-CONFIGS  := $(wildcard signoff/*.toml)
-CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-PYTHON   ?= python3
-VIN      ?= 0
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON     ?= python3
+VIN        ?= 0
 
 .PHONY: all cells layout pictures sim crossings test pytest signoff clean
 
