@@ -15,7 +15,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON     ?= python3
 VIN        ?= 0
 
-.PHONY: all cells layout pictures sim crossings test pytest signoff clean
+.PHONY: all cells layout pictures schematics sim crossings test pytest signoff clean
 
 all: cells layout
 
@@ -55,6 +55,16 @@ doc/layout_%.png: build/layout/%.gds layout/picture.py
 
 doc/layout_int1.png: build/int1/int1.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# ------------------------------------------------------------------------------
+# Schematic pictures, outside CI
+# ------------------------------------------------------------------------------
+
+# needs rsvg-convert (librsvg2-bin) and ImageMagick besides xschem
+schematics: doc/schematic_ota1.png doc/schematic_int1_sc.png
+
+doc/schematic_ota1.png doc/schematic_int1_sc.png &: cells/ota1.sch cells/int1_sc.sch doc/schematic_png.sh
+	doc/schematic_png.sh
 
 # The analog configurations include the schematic neighbours of a drawn cell,
 # which they need as subcircuits, while xschem writes a leaf as a top-level

@@ -326,6 +326,30 @@ about 5 uV. The fix is to balance the top plates' neighbours in the array
 and the channels, which is not done yet.
 
 
+1.13 Wired schematics of ota1 and int1_sc
+-----------------------------------------
+
+ota1 and int1_sc are drawn with wires between pins. Labels stand only on
+ports and on the net on of ota1, which crosses the sheet. Both sheets use the
+kit's three-terminal MOS symbols, which carry the body net as an attribute,
+because a label on the body pin of the four-terminal symbols covers the
+symbol's model and size texts. The netlists keep every device line, model,
+size and port of the drafted sheets, which was checked by comparing the
+sorted device lines of both netlists, by LVS of the drawn cells, and by
+int1_ac at tt, whose figures did not move.
+
+The first wired ota1 gave its internal nets the default names net1 to net9.
+The nodesets of int1_ac name these nodes (xota.tail, xota.fn and others), and
+would have pointed at no node whenever ota1 is simulated from its schematic,
+as in signoff/int1_sc.toml. Each internal net of both cells is now named by a
+wire label, and every name of the drafted netlists is kept.
+
+The first int1_sc sheet placed the p and n halves side by side and was about
+7000 units wide, too wide for the size notes to be read in a picture. The p
+half now sits above the shared input and reference buses with the n half
+mirrored below them, and the SC common-mode network is drawn the same way
+about the cmfb and vbn buses.
+
 2. Whole modulator
 ==================
 
