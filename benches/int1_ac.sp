@@ -123,6 +123,7 @@ let loopdb = db(loop)
 let loopph = 180/pi*cph(loop)
 let gaindb = db(gain)
 let dc_gain_db = gaindb[0]
+wrdata int1_loop.txt loopdb loopph
 let fc = -1
 meas ac fc when loopdb=0
 let ph = 0

@@ -6,8 +6,9 @@
 .include cells/modulator.spice
 
 .param vin=0
+.param samples=516
 .param ramp=10u period='1/512k'
-.param tstop='ramp + 8*period + 2*period*516'
+.param tstop='ramp + 8*period + 2*period*samples'
 
 * supply, references and bias, ramped together
 vsupply vdd_src 0 pwl(0 0 {ramp} {vdd})
