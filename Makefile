@@ -15,7 +15,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON     ?= python3
 VIN        ?= 0
 
-.PHONY: all cells layout pictures schematics sim crossings test pytest signoff clean
+.PHONY: all cells layout pictures schematics plots sim tone crossings test pytest signoff clean
 
 all: cells layout
 
@@ -79,6 +79,16 @@ build/layout/schematic/%.spice: build/cells/%.spice
 	     { print }' $< > $@
 
 # ------------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ------------------------------------------------------------------------------
+
+# needs matplotlib; each curve comes from the first run folder that holds its bench
+PLOT_RUNS ?= build/signoff/rhoven/spec
+
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_RUNS)
+
+# ------------------------------------------------------------------------------
 # Whole modulator at typical
 # ------------------------------------------------------------------------------
 
@@ -87,6 +97,11 @@ sim: cells layout
 	@echo "mod_dc at tt, vin = $(VIN) V: supply ramp and 512 samples, about 30 minutes on one core"
 	@echo "deck and log in build/sim/spec/mod_dc/, figures at the end"
 	signoff sim signoff/sim/mod_dc.toml mod_dc --corner tt --at vin=$(VIN) --out build/sim -j 1
+
+# model beside the transistors on a -6 dBFS tone, 2048 samples at tt
+tone: cells layout
+	@echo "tone at tt: 2048 samples on transistors and the model, about 85 minutes on one core"
+	signoff sim signoff/sim/mod_tone.toml tone --corner tt --out build/tone -j 1
 
 # ------------------------------------------------------------------------------
 # Crossings outside CI
@@ -110,4 +125,4 @@ signoff: cells layout
 	@cat signoff/pending
 
 clean:
-	rm -rf build/cells build/layout build/int1 build/signoff build/sim build/crossings
+	rm -rf build/cells build/layout build/int1 build/signoff build/sim build/tone build/crossings

@@ -41,6 +41,8 @@ class RunFailed(RuntimeError):
 
 
 def label(vin):
+    if vin == 0:
+        return "zero"
     return f"{'n' if vin < 0 else 'p'}{abs(vin):.1f}".replace(".", "p")
 
 
