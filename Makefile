@@ -15,7 +15,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON     ?= python3
 VIN        ?= 0
 
-.PHONY: all cells layout pictures schematics plots sim tone crossings test pytest signoff clean
+.PHONY: all cells layout pictures schematics plots sim tone rtl-check flow crossings test pytest signoff clean
 
 all: cells layout
 
@@ -89,6 +89,17 @@ plots:
 	$(PYTHON) doc/plots.py $(PLOT_RUNS)
 
 # ------------------------------------------------------------------------------
+# sinc3 decimator
+# ------------------------------------------------------------------------------
+
+rtl-check:
+	signoff sim signoff/rhoven.toml decimator_bench --corner tt --out build/rtl
+
+# about 4 minutes on 2 cores
+flow:
+	signoff sim signoff/rhoven.toml decimator_flow --corner tt --out build/flow
+
+# ------------------------------------------------------------------------------
 # Whole modulator at typical
 # ------------------------------------------------------------------------------
 
@@ -125,4 +136,4 @@ signoff: cells layout
 	@cat signoff/pending
 
 clean:
-	rm -rf build/cells build/layout build/int1 build/signoff build/sim build/tone build/crossings
+	rm -rf build/cells build/layout build/int1 build/signoff build/sim build/tone build/rtl build/flow build/crossings

@@ -350,6 +350,28 @@ half now sits above the shared input and reference buses with the n half
 mirrored below them, and the SC common-mode network is drawn the same way
 about the cmfb and vbn buses.
 
+1.14 sinc3 decimator
+--------------------
+
+The RTL matched the Python sinc3 on every word of the first decimator_bench
+run, so no functional change was needed. The integrators are chained within
+one clock rather than pipelined, because a pipelined chain would shift the
+word by two samples against the model's convolution.
+
+With the flow's default Kogge-Stone carry map and SYNTH_ARGS = -noabc,
+synthesis gave 1286 cells (5 full adders, 111 half adders, 11351 um2), and
+the flow took 222 s on 2 cores. Dropping the carry map and keeping ABC gave
+680 cells (100 full adders, 32 half adders, 8548 um2), 874 placed logic
+cells and a 130 s flow. The map is dropped by setting SYNTH_OPERATIONS_ARGS,
+since the prefix adders gain nothing at 512 kHz.
+
+The worst hold slack is 0.096 ns at the fast corner, on integrator feedback
+with 0.25 ns of clock uncertainty and the 5% derate. The flow adds delay
+gates on rst_n to meet the removal check. The SDC takes dout as changing 0
+to 50 ns after the falling edge of clk, when the comparator's SR latch
+changes, and gives rst_n and the outputs 20% of the period. These budgets
+are the design's own choice.
+
 2. Whole modulator
 ==================
 
