@@ -57,15 +57,12 @@ elif bench == "held":
 
 elif bench == "gain":
     time, (x1, latch, up, down) = measure.read_wrdata(folder / "int1_gain.txt", 4)
-    edges = measure.crossings(time, latch, vdd / 2, rising=False) - EARLY
-    states = np.interp(edges, time, x1)
-    steps = np.diff(states)
-    up_steps = np.interp(edges, time, up)[:-1] > 0.5
-    down_steps = np.interp(edges, time, down)[:-1] > 0.5
-    if np.count_nonzero(up_steps) != 8 or np.count_nonzero(down_steps) != 8:
-        sys.exit(f"Error: {np.count_nonzero(up_steps)} full-scale steps up and {np.count_nonzero(down_steps)} down, 8 each expected")
-    check_mean(states[:-1][up_steps | down_steps])
-    print(f"gain_error_pct = {measure.charge_ratio_error(steps[up_steps], steps[down_steps]) * 100:.5f}")
+    try:
+        mean, error = measure.charge_ratio_run(time, x1, latch, up, down, vdd, EARLY)
+    except measure.BadWaveform as problem:
+        sys.exit(f"Error: {problem}")
+    check_mean([mean])
+    print(f"gain_error_pct = {error * 100:.5f}")
 
 else:
     sys.exit(f"Error: unknown bench {bench}")

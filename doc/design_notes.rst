@@ -372,6 +372,74 @@ to 50 ns after the falling edge of clk, when the comparator's SR latch
 changes, and gives rst_n and the outputs 20% of the period. These budgets
 are the design's own choice.
 
+1.15 Model block runs
+---------------------
+
+The model takes its parameters from block runs of the leaves in the
+arrangement of int1_ac and int2_ac (benches/model/), made by the model bench
+at its own corner and temperature on the same netlists, extracted ota1 and
+int1_sc included.
+
+The first step bench gave int1 only 83% of a full-scale step at ss_cold.
+The input stepped 250 ns before p1 ended, and the minimum top-plate switch
+settles Cs with a time constant of about 220 ns there. p1 now lasts one
+clock period after the input step, as in the modulator, and the same run
+reads 0.9976.
+
+With the common-mode servo gain of int1_ac (1000), Newton fell back to gmin
+stepping at every point of the DC sweep, three times as slow. The sweep uses
+a gain of 100, which holds the output common mode within 0.12 mV. The first
+log check treated ngspice's "Dynamic gmin stepping failed" warning as a
+failure at ss_cold, although true gmin stepping then found the operating
+point. Only errors, failed measures and aborted analyses now fail a run.
+
+At ss_cold, int1 transfers 99.76% of a full-scale step by the end of p2,
+against 100.01% at tt and 100.02% at ff_hot. x1 first moves 0.27 V the wrong
+way, then settles with a tail of about 0.35 us from the minimum p2d
+transmission gate. With the four p2d devices eight times wider in a scratch
+copy of the extracted netlist, the same run reads 99.96%. The loss is common
+to the input and DAC charges, so it acts as a slightly lower a1 and does not
+reach the DC transfer. p2d stays minimum because of its share of the offset
+budget. At ss_cold, ota1 keeps at least 20 dB only within ±1.14 V of x1, and
+ota2 within ±1.12 V of x2, short of the ±1.2 V sweep. Within ±0.5 V they
+keep 68.9 dB and 73.5 dB.
+
+The comparator run first failed at ff_hot and -20 C. A noiseless ramp of
+20 uV a decision still toggled the decision over 0.22 mV about the trip,
+from the solver alone (a 1 at -110 uV, a 0 at +70 uV). The run now takes
+such a band whole and centres the trip on it, and fails only for a band
+wider than 0.5 mV, half the 1 mV band within which the loop benches allow a
+wrong decision.
+
+1.16 Input noise
+----------------
+
+The first model runs estimated 20.4 uV at tt, 21.2 uV at ss_cold and
+20.7 uV at ff_hot, all at 85 C, against the specification's 20 uV. The
+sample noise that int1 keeps is 58.6 uV at tt and 85 C, of which 25.6 uV
+is the kT/C of the sampling phase and 52.6 uV the held share of the 150 uV
+that .noise gives at the output in p2. A device breakdown of that .noise run
+(ptspersum 1, tt, 85 C) gives the output noise of each group below.
+
+=======================================  ============
+Group                                    Output (uV)
+=======================================  ============
+input pair, 8 fingers                    86
+NMOS sinks (2/2, cmfb)                   79
+PMOS sources (15/2)                      59
+p2d switches                             43
+flicker of ota1, every device            54
+=======================================  ============
+
+The sinks and sources raise ota1's excess noise factor to about 2.3, so its
+sampled noise is 1.5 times the plan's 10.5 uV. The flicker is counted
+although the chopper moves it to 128 kHz, so the estimate errs high by
+about 4% of its variance at tt. The chopper switches add almost nothing:
+each 12/0.15 device has well under 100 Ohm, far below the noise resistance
+of the pair. A trial with all four drawn ten times longer (schematic and
+layout) moved the estimate from 20.38 to 20.48 uV at tt, so that slip cannot
+serve as the planted fault of the model.
+
 2. Whole modulator
 ==================
 

@@ -98,7 +98,8 @@ and the test or run that covers it. A row whose run is not built yet says so.
      - minor
      - The bit enters as 0 or 1 and the 22-bit word is unsigned.
      - ``tests/test_sinc3.py`` (357,760, 1,755,776, 2,097,152 and
-       1,048,576); decimator_bench not built yet
+       1,048,576), decimator_bench on the RTL (rows decimator_failures and
+       decimator_reset)
    * - R10
      - 512 periods of clk are 256 samples, too few for one sinc3 word.
      - minor
@@ -183,9 +184,10 @@ that covers it.
      - Every xschem leaf is a grid of devices joined by labels alone,
        drafted by a script that was still in the tree.
      - minor
-     - The drafting script has left the tree. The core leaves are not yet
-       redrawn with wires.
-     - Not built yet, listed in signoff/pending (schematics)
+     - The drafting script has left the tree, and ota1 and int1_sc are
+       redrawn with wires (design notes, section 1.13).
+     - LVS of the drawn ota1 and int1_sc against the redrawn schematics
+       (signoff/ota1.toml, signoff/int1_sc.toml), int1_ac unchanged at tt
    * - F14
      - The offset budget gave the wrong terms. The input chopper, most of
        it from its PMOS half, is the largest, then p2d and the top-plate
@@ -200,8 +202,9 @@ that covers it.
        path, so the model's block runs would rail.
      - serious
      - The model's block runs use the leaves in the arrangement of int1_ac
-       and int2_ac.
-     - Not built yet (model), listed in signoff/pending
+       and int2_ac (benches/model/).
+     - The model bench fails unless every summing node and output common
+       mode of its block runs sits at vcm within 10 mV
    * - F16
      - With the chopper held, x1 ramps about 1 mV a sample, so the held
        bench would fail the 10 mV mean guard of int1_offset.
@@ -215,7 +218,7 @@ that covers it.
        at typical and about 13.7 uV at ff_hot.
      - minor
      - The budget states it (17.7 uV in total at ff_hot).
-     - noise row, not built yet (model)
+     - noise row, with each MIM unit's value from a run at the corner
    * - F18
      - x2 at 0.75 of full scale needs about 1.25 V a side at ss_cold,
        beyond the estimated range of ota2.
@@ -229,4 +232,5 @@ that covers it.
        an hour.
      - minor
      - agree starts its three runs side by side with minutes set.
-     - Not built yet (agree), listed in signoff/pending
+     - agree took 14 minutes at tt on its own (signoff sim), and its time
+       in CI is in the design notes, section 4

@@ -69,6 +69,7 @@ def main():
     print(f"int1_settled_fs = {first.settled[-1]:.6f}")
     print(f"int2_settled_fs = {second.settled[-1]:.6f}")
     print(f"int1_sample_noise_uv = {np.sqrt(first.noise_v2) * 1e6:.2f}")
+    print(f"int1_charge_ratio_pct = {(first.cs / first.cdac - 1) * 100:.4f}")
     print(f"comparator_offset_mv = {model.offset * 1e3:.4f}")
     print(f"x1_peak_v = {np.abs(x1).max():.4f}")
     print(f"x2_peak_v = {np.abs(x2).max():.4f}")

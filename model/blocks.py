@@ -13,9 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import BadWaveform, read_wrdata
+from model.measure import BadWaveform, charge_ratio_run, read_wrdata
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "model"
+CHARGE_DECK = BENCHES.parent / "int1_gain.sp"
 
 SPICEINIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue"]
 
@@ -486,6 +487,44 @@ def integrator_jobs(folder, header, netlist, name):
     return jobs
 
 
+def charge_job(folder, header, netlist):
+    """int1_gain's own deck on the drawn int1, for the charge that the DAC really moves.
+
+    The leaves alone give Cs and Cdac within 0.02% of each other, while the
+    drawn int1 moves about 0.2% more input charge than DAC charge a sample,
+    which sets the modulator's DC gain.
+    """
+    lines = CHARGE_DECK.read_text().splitlines()
+    wrapper = CHARGE_DECK.parent.parent / "cells" / "int2.spice"
+    body, dropped = [], 0
+    for line in lines[1:]:
+        if line.strip() == ".include cells/int1.spice":
+            dropped += 1
+            continue
+        if line.strip() == ".include cells/int2.spice":
+            dropped += 1
+            line = f".include {wrapper}"
+        body.append(line)
+    if dropped != 2:
+        raise BlockFailed(f"{CHARGE_DECK.name}: the includes of int1 and int2 were not found")
+    deck = Path(folder) / "int1_charge.sp"
+    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n")
+
+    found = re.search(r"^\.param vdd=(\S+)", Path(header).read_text(), re.M)
+    if not found:
+        raise BlockFailed(f"{header}: no vdd")
+    vdd = float(found.group(1))
+
+    def read(text):
+        time, (x1, latch, up, down) = read_columns(Path(folder) / "int1_gain.txt", 4)
+        try:
+            _, error = charge_ratio_run(time, x1, latch, up, down, vdd)
+        except BadWaveform as problem:
+            raise BlockFailed(f"{deck.name}: {problem}") from None
+        return 1.0 + error
+    return deck, read
+
+
 def comparator_job(folder, header, netlist):
     count = 2 * COMPARATOR_CYCLES + 1
     deck = write_deck(folder, "comparator.sp", "comparator", header, netlist,
@@ -537,6 +576,7 @@ def measure(folder, header, netlist):
     for name in INTEGRATORS:
         jobs += integrator_jobs(folder, header, netlist, name)
     jobs.append(comparator_job(folder, header, netlist))
+    jobs.append(charge_job(folder, header, netlist))
     results = iter(run_all(jobs))
 
     params = {}
@@ -554,6 +594,7 @@ def measure(folder, header, netlist):
     offset, hysteresis = next(results)
     params["comparator"] = {"offset_v": offset, "hysteresis_v": hysteresis,
                             "resolution_v": 2 * COMPARATOR_SPAN_V / COMPARATOR_CYCLES}
+    params["int1"]["charge_ratio"] = next(results)
 
     params["checks"] = {"sum_error_mv": worst(sum_errors), "cm_error_mv": worst(cm_errors)}
     for key, value in params["checks"].items():
@@ -586,6 +627,7 @@ def printed_figures(params):
         lines[f"cdac{digit}_pf"] = block["cdac"] * 1e12
         lines[f"cint{digit}_pf"] = block["cint"] * 1e12
         lines[f"cp{digit}_ff"] = block["cp"] * 1e15
+    lines["int1_charge_ratio_pct"] = (params["int1"]["charge_ratio"] - 1.0) * 100
     lines["comparator_offset_mv"] = params["comparator"]["offset_v"] * 1e3
     lines["comparator_hysteresis_mv"] = params["comparator"]["hysteresis_v"] * 1e3
     lines["comparator_resolution_mv"] = params["comparator"]["resolution_v"] * 1e3

@@ -193,8 +193,10 @@ class Loop:
 def _stage(params, name, temp_c):
     try:
         block = params[name]
+        # Cdac stands for the charge that the DAC moves against the input's, where a run measured it
+        cdac = block["cs"] / block["charge_ratio"] if "charge_ratio" in block else block["cdac"]
         stage = Integrator(
-            cs=block["cs"], cdac=block["cdac"], cint=block["cint"], cp=block["cp"],
+            cs=block["cs"], cdac=cdac, cint=block["cint"], cp=block["cp"],
             x=block["x"], gain=block["gain"], steps=block["steps"], settled=block["settled"])
         integrating = float(block["noise_p2_v2"])
         hold = float(block["noise_p1_v2"])
@@ -209,6 +211,8 @@ def _stage(params, name, temp_c):
 
 def from_blocks(params, temp_c):
     """The loop with every error that the block runs measured."""
+    if "charge_ratio" not in params.get("int1", {}):
+        raise MissingBlock("block result int1 has no charge_ratio")
     first = _stage(params, "int1", temp_c)
     second = _stage(params, "int2", temp_c)
     try:

@@ -217,3 +217,22 @@ def charge_ratio_error(steps_up, steps_down):
     if up.size < 4 or down.size < 4:
         raise BadWaveform("too few steps for a gain figure")
     return (up.mean() - down.mean()) / 2.0 / (A1 * VREF)
+
+
+def charge_ratio_run(time, x1, latch, up, down, vdd, early=20e-9):
+    """Mean x1 over the full-scale steps (V) and the charge ratio error of an int1_gain run.
+
+    x1 is read early before each falling edge of latch, so that the next
+    phase's charge is not in it, and up and down mark the 8 samples of each
+    full-scale half.
+    """
+    edges = crossings(time, latch, vdd / 2, rising=False) - early
+    states = np.interp(edges, time, x1)
+    steps = np.diff(states)
+    up_steps = np.interp(edges, time, up)[:-1] > 0.5
+    down_steps = np.interp(edges, time, down)[:-1] > 0.5
+    if np.count_nonzero(up_steps) != 8 or np.count_nonzero(down_steps) != 8:
+        raise BadWaveform(f"{np.count_nonzero(up_steps)} full-scale steps up and "
+                          f"{np.count_nonzero(down_steps)} down, 8 each expected")
+    mean = float(np.mean(states[:-1][up_steps | down_steps]))
+    return mean, charge_ratio_error(steps[up_steps], steps[down_steps])

@@ -118,11 +118,19 @@ def test_unequal_capacitors_scale_the_dc_transfer():
 
 
 def test_block_results_build_the_loop():
-    params = {"int1": block(), "int2": block(cs=0.25e-12, cdac=0.125e-12, cint=1e-12),
+    params = {"int1": block(charge_ratio=1.002), "int2": block(cs=0.25e-12, cdac=0.125e-12, cint=1e-12),
               "comparator": {"offset_v": 1e-3, "hysteresis_v": 2e-3}}
     model = loop.from_blocks(params, 85.0)
     assert model.offset == 1e-3 and model.hysteresis == 2e-3
+    assert model.first.a / model.first.b == pytest.approx(1.002, rel=1e-12)
+    assert model.second.b == pytest.approx(0.125, rel=1e-12)
     assert model.first.noise_v2 == pytest.approx(6.181e-10, rel=1e-3)
+
+
+def test_block_results_without_the_charge_ratio_fail():
+    params = {"int1": block(), "int2": block(), "comparator": {"offset_v": 0.0, "hysteresis_v": 0.0}}
+    with pytest.raises(loop.MissingBlock):
+        loop.from_blocks(params, 27.0)
 
 
 def test_missing_block_result_fails():
@@ -132,14 +140,14 @@ def test_missing_block_result_fails():
 
 
 def test_garbled_block_result_fails():
-    params = {"int1": block(gain=[1e4, np.nan]), "int2": block(),
+    params = {"int1": block(gain=[1e4, np.nan], charge_ratio=1.0), "int2": block(),
               "comparator": {"offset_v": 0.0, "hysteresis_v": 0.0}}
     with pytest.raises(loop.BadParameters):
         loop.from_blocks(params, 27.0)
 
 
 def test_negative_noise_fails():
-    params = {"int1": block(noise_p2_v2=-1e-9), "int2": block(),
+    params = {"int1": block(noise_p2_v2=-1e-9, charge_ratio=1.0), "int2": block(),
               "comparator": {"offset_v": 0.0, "hysteresis_v": 0.0}}
     with pytest.raises(loop.BadParameters):
         loop.from_blocks(params, 27.0)

@@ -94,24 +94,30 @@ The commands are:
 | Command | What it does |
 |---|---|
 | `make sim VIN=0.2` | the whole modulator at typical for 512 samples at a DC input (V, default 0), printing the decimated output and the input-referred error in about 30 minutes |
+| `make tone` | the whole modulator at typical on a -6 dBFS 375 Hz tone for 2048 samples, beside the model on the same input and window, in about 85 minutes |
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, then signoff/pending |
 | `make layout` | the drawn cells from their Magic scripts, into build/layout and build/int1 |
 | `make pictures` | the layout pictures in doc/ |
+| `make schematics` | the ota1 and int1_sc schematics as pictures in doc/ (needs rsvg-convert and ImageMagick) |
+| `make plots PLOT_RUNS="..."` | the datasheet's curves in doc/ from sign-off run folders (needs matplotlib) |
+| `make rtl-check` | the decimator's self-checking Icarus bench |
+| `make flow` | the decimator through the OpenROAD flow on sky130hd, about 4 minutes |
 | `make crossings` | the block benches at the crossings of process, supply and temperature, outside CI |
 
 Other tools used are ngspice, xschem (with a `.xschem` folder in HOME), Magic
-and Netgen with the sky130A PDK, KLayout's Python module, and Python 3 with
-NumPy, SciPy and pytest. `.ci/run` installs the Python packages
-in build/venv.
+and Netgen with the sky130A PDK, KLayout's Python module, Icarus Verilog,
+OpenROAD-flow-scripts (FLOW_HOME) with Yosys, and Python 3 with NumPy, SciPy
+and pytest. `.ci/run` installs the Python packages in build/venv.
 
 ## 4. Tree
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaves and the SPICE wrappers int1, int2, modulator |
-| benches/ | ngspice decks and their post scripts |
-| model/ | sinc3 and the bench measurements |
-| signoff/ | sign-off configurations, the locked limits, pending list, the sim and crossings sweeps |
+| benches/ | ngspice decks and their post scripts, and the model's block decks in benches/model/ |
+| model/ | the loop model, its block runs, the agree and tone commands, sinc3 and the bench measurements |
+| rtl/, tb/, flow/ | the sinc3 decimator, its Icarus bench, its OpenROAD configuration and script |
+| signoff/ | sign-off configurations, the locked limits, pending list, the sim, tone and crossings sweeps |
 | tests/ | pytest cases, planted faults |
 | layout/ | Magic scripts of ota1, int1_sc and int1, the layout picture script |
-| doc/ | design review record, design notes |
+| doc/ | datasheet, design review record, design notes, pictures and the plot script |
