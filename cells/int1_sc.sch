@@ -119,6 +119,11 @@ T {CMFB refresh 0.25 pF} 3915 -338 0 0 0.2 0.2 {layer=8}
 T {CMFB sense 0.5 pF} 2565 -338 0 0 0.2 0.2 {layer=8}
 T {input and reference buses} -100 -140 0 0 0.3 0.3 {}
 T {SC common-mode feedback} 2400 -680 0 0 0.3 0.3 {}
+T {differential load, halves
+ota1's sampled noise power} 1965 36 0 0 0.2 0.2 {layer=8}
+T {differential load, halves
+ota1's sampled noise power} 2215 36 0 0 0.2 0.2 {layer=8}
+T {output load} 1900 -140 0 0 0.3 0.3 {}
 N 120 -230 120 -250 {lab=csbp}
 N 120 -250 320 -250 {lab=csbp}
 N 320 -250 320 -230 {lab=csbp}
@@ -574,6 +579,14 @@ N 2550 -20 2720 -20 {lab=cmfb}
 N 2720 -20 3620 -20 {lab=cmfb}
 N 2400 20 3120 20 {lab=vbn}
 N 3120 20 4020 20 {lab=vbn}
+N 1630 -710 1950 -710 {lab=outn}
+N 1950 -710 2200 -710 {lab=outn}
+N 1950 -710 1950 -30 {lab=outn}
+N 2200 -710 2200 -30 {lab=outn}
+N 1630 710 1950 710 {lab=outp}
+N 1950 710 2200 710 {lab=outp}
+N 1950 710 1950 30 {lab=outp}
+N 2200 710 2200 30 {lab=outp}
 C {iopin.sym} 2400 -1040 0 1 {name=p0 lab=vdd}
 C {iopin.sym} 2400 -1010 0 1 {name=p1 lab=vss}
 C {iopin.sym} -100 80 0 1 {name=p2 lab=vinp}
@@ -672,6 +685,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 980 2 0 {name=Cin12 model=cap_mim_m3_1 W=
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 980 2 0 {name=Cin13 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 980 2 0 {name=Cin14 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1630 980 2 0 {name=Cin15 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 0 2 0 {name=Cl0 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=Cl1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2700 150 2 1 {name=Mrp2ncn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2900 150 0 0 {name=Mrp2ncp L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3100 150 2 1 {name=Mrp2nrn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}

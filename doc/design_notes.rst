@@ -440,6 +440,46 @@ of the pair. A trial with all four drawn ten times longer (schematic and
 layout) moved the estimate from 20.38 to 20.48 uV at tt, so that slip cannot
 serve as the planted fault of the model.
 
+The row is met by the output load of section 1.17, which brings the
+estimate to 16.0 uV at tt, 15.6 uV at ss_cold and 16.8 uV at ff_hot.
+
+1.17 Output load of int1
+------------------------
+
+int1_sc carries two MIM units of the array's size between outp and outn,
+cross-connected, so that each output has one top plate and one bottom plate
+(Cl0 has its top plate on outp, Cl1 on outn). The load narrows ota1's noise
+bandwidth in p2 and loads only the differential mode, so the common-mode
+loop is left alone. A trial with an ideal capacitor between the outputs in
+the p2 .noise run (tt, 85 C) gave 150.4 uV of output noise without a load,
+123.2 uV with 0.46 pF, 109.8 uV with 0.92 pF and 95.2 uV with 1.84 pF, and
+two units (0.92 pF) were chosen. The units take the two bottom corners of
+the dummy ring, because no active unit has a corner as an edge neighbour,
+and their tracks run in the channel under the ring.
+
+The following table gives the figures before and after the load (signoff
+sim at each corner, extracted leaves for model and int1_ac, extracted int1
+for the rest).
+
+=================================  =====================  =====================
+Figure                             Before                 After
+=================================  =====================  =====================
+noise at 85 C, tt/ss_cold/ff_hot   20.38/21.15/20.75 uV   16.01/15.59/16.79 uV
+int1 sample noise, tt, 85 C        58.64 uV               45.80 uV
+ota1_pm, worst corner              84.6 deg               95.2 deg
+ota1_pm_hold, worst corner         79.8 deg               86.9 deg
+int1_chop_overshoot                8.7 to 9.2%            3.6 to 4.1%
+int1_settled_fs, ss_cold, -20 C    0.99756                0.99688
+offset_nominal, tt                 23.5 and 23.6 uV       22.4 and 22.5 uV
+int1_gain, tt                      0.2276%                0.2275%
+=================================  =====================  =====================
+
+In the channel under the ring the outp track lies next to the vss track and
+the outn track does not, so the output wiring is less balanced than before
+(outp 177.2 fF and outn 147.5 fF to vss, against 148.8 and 131.7 fF). The
+nominal offset still fell by 1.1 uV. Putting the vss track between the two
+output tracks in that channel would balance them, and is not yet done.
+
 2. Whole modulator
 ==================
 

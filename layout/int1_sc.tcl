@@ -195,6 +195,8 @@ set small_caps [list \
 # ring of dummies whose plates both go to vss. One quarter is chosen and the
 # rest follows by point symmetry about the centre, which puts every group's
 # centroid there, and by mirroring about the axis with the sides swapped.
+# The two bottom corners of the ring hold the output load in place of dummies,
+# because no active unit has a corner as an edge neighbour.
 
 set quarter {
     {I I I I}
@@ -207,6 +209,10 @@ set plates(I,p) {sump outn}
 set plates(S,n) {topn csbn}
 set plates(D,n) {topn cdbn}
 set plates(I,n) {sumn outp}
+
+# output load, cross-connected
+set load(-1,-1) {Cl0 outp outn}
+set load(-1,8)  {Cl1 outn outp}
 
 for {set r 0} {$r < 3} {incr r} {
     for {set c 0} {$c < 4} {incr c} {
@@ -227,6 +233,8 @@ for {set r -1} {$r <= 6} {incr r} {
         set name C_[expr {$r + 1}]_[expr {$c + 1}]
         if {[info exists unit($r,$c)]} {
             lassign $plates($unit($r,$c)) top bottom
+        } elseif {[info exists load($r,$c)]} {
+            lassign $load($r,$c) name top bottom
         } else {
             set top vss
             set bottom vss
