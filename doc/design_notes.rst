@@ -480,6 +480,11 @@ the outn track does not, so the output wiring is less balanced than before
 nominal offset still fell by 1.1 uV. Putting the vss track between the two
 output tracks in that channel would balance them, and is not yet done.
 
+The planted fault tests/faults/int1_sc_no_load.patch leaves the load out of
+both the schematic and the layout script. LVS still matches, and the noise
+row fails (20.37 uV at tt and 85 C in a patched copy, signoff sim of the
+model bench).
+
 2. Whole modulator
 ==================
 
