@@ -434,11 +434,12 @@ flicker of ota1, every device            54
 The sinks and sources raise ota1's excess noise factor to about 2.3, so its
 sampled noise is 1.5 times the plan's 10.5 uV. The flicker is counted
 although the chopper moves it to 128 kHz, so the estimate errs high by
-about 4% of its variance at tt. The chopper switches add almost nothing:
-each 12/0.15 device has well under 100 Ohm, far below the noise resistance
-of the pair. A trial with all four drawn ten times longer (schematic and
-layout) moved the estimate from 20.38 to 20.48 uV at tt, so that slip cannot
-serve as the planted fault of the model.
+about 4% of its variance at tt. The breakdown gives 22 uV at the output for
+each conducting input chopper switch, and a trial with all four drawn ten
+times longer (1.5 um, schematic and layout, extracted) moved the estimate
+only from 20.38 to 20.48 uV at tt, so that slip cannot serve as the planted
+fault of the model. Why the longer switches add so little was not
+investigated further.
 
 The row is met by the output load of section 1.17, which brings the
 estimate to 16.0 uV at tt, 15.6 uV at ss_cold and 16.8 uV at ff_hot.
