@@ -43,6 +43,26 @@ def load(path):
     return record["blocks"], record["temp_c"]
 
 
+def noise_terms(model, temp_c):
+    """In-band input noise (V rms) of the sampling kT/C, of int1's integrating phase and of the rest."""
+    first, second = model.first, model.second
+    sampling = loop.sampled_noise_v2(first, 0.0, temp_c)
+    alone = loop.Integrator(cs=first.cs, cdac=first.cdac, cint=first.cint, cp=first.cp)
+    quiet = loop.Integrator(cs=second.cs, cdac=second.cdac, cint=second.cint, cp=second.cp)
+    later = loop.Integrator(cs=second.cs, cdac=second.cdac, cint=second.cint, cp=second.cp,
+                            noise_v2=second.noise_v2, hold_noise_v2=second.hold_noise_v2)
+    held = loop.Integrator(cs=first.cs, cdac=first.cdac, cint=first.cint, cp=first.cp,
+                           hold_noise_v2=first.hold_noise_v2)
+
+    alone.noise_v2 = sampling
+    ktc = loop.input_noise_v2(alone, quiet)
+    alone.noise_v2 = first.noise_v2 - sampling
+    integrating = loop.input_noise_v2(alone, quiet)
+    rest = loop.input_noise_v2(held, later)
+    return {"noise_ktc_uvrms": np.sqrt(ktc), "noise_int1_p2_uvrms": np.sqrt(integrating),
+            "noise_later_uvrms": np.sqrt(rest)}
+
+
 def tone_sndr(model, seed=SEED, noise=True):
     count = loop.coherent_count(TONE_HZ, 2**16)
     u = loop.tone(TONE_V, TONE_HZ, START_UP + count)
@@ -58,6 +78,7 @@ def main():
     model = loop.from_blocks(params, temp_c)
 
     noise = np.sqrt(loop.input_noise_v2(model.first, model.second))
+    terms = noise_terms(model, temp_c)
     sndr, x1, x2 = tone_sndr(model)
 
     # least gain over the swing that the tone uses
@@ -73,6 +94,8 @@ def main():
     print(f"comparator_offset_mv = {model.offset * 1e3:.4f}")
     print(f"x1_peak_v = {np.abs(x1).max():.4f}")
     print(f"x2_peak_v = {np.abs(x2).max():.4f}")
+    for name, value in terms.items():
+        print(f"{name} = {value * 1e6:.3f}")
     print(f"noise_uvrms = {noise * 1e6:.3f}")
     print(f"sndr_db = {sndr:.2f}")
 

@@ -151,3 +151,15 @@ def test_negative_noise_fails():
               "comparator": {"offset_v": 0.0, "hysteresis_v": 0.0}}
     with pytest.raises(loop.BadParameters):
         loop.from_blocks(params, 27.0)
+
+
+def test_noise_terms_add_up_to_the_total():
+    from model import bench
+    params = {"int1": block(charge_ratio=1.0, noise_p2_v2=1e-7, noise_p1_v2=1e-8),
+              "int2": block(cs=0.25e-12, cdac=0.125e-12, cint=1e-12, noise_p2_v2=1e-7, noise_p1_v2=1e-7),
+              "comparator": {"offset_v": 0.0, "hysteresis_v": 0.0}}
+    model = loop.from_blocks(params, 85.0)
+    terms = bench.noise_terms(model, 85.0)
+    total = np.sqrt(loop.input_noise_v2(model.first, model.second))
+    assert terms["noise_ktc_uvrms"] == pytest.approx(8.79e-6, rel=1e-3)
+    assert np.sqrt(sum(value**2 for value in terms.values())) == pytest.approx(total, rel=1e-9)
