@@ -20,14 +20,12 @@ vin = float(os.environ["SIGNOFF_VIN"])
 time, (dout, latch, current, x2) = measure.read_wrdata(folder / "mod_dc.txt", 4)
 
 # last 512 decisions, after start-up
-ends = measure.sample_ends(time, latch, vdd, SAMPLES + 1)
-bits = measure.bitstream(time, dout, latch, vdd, start=ends[0] - 1e-9)
-if bits.size < SAMPLES:
-    sys.exit(f"Error: {bits.size} decisions, {SAMPLES} needed")
-bits = bits[-SAMPLES:]
+try:
+    bits, wrong, ends = measure.last_decisions(time, dout, latch, x2, vdd, SAMPLES)
+except measure.BadWaveform as problem:
+    sys.exit(f"Error: {problem}")
 figures = measure.dc_figures(bits, vin)
 glitches = measure.glitches(time, dout, latch, vdd, start=ends[0] - 1e-9)
-wrong = measure.wrong_decisions(time, x2, dout, latch, vdd, start=ends[0] - 1e-9)
 
 # ngspice gives the current into the source's positive node
 power = measure.average_power(time, -current, vdd, ends[0], ends[-1], BENCH_CURRENT)

@@ -59,16 +59,12 @@ def finish(axes, name):
 def spectrum(folders):
     params, temp_c = bench.load(find(folders, "model/tt*/params.json")[0])
     model = loop.from_blocks(params, temp_c)
-    count = loop.coherent_count(bench.TONE_HZ, 2**16)
-    u = loop.tone(bench.TONE_V, bench.TONE_HZ, bench.START_UP + count)
-    bits = model.run(u, seed=bench.SEED)[0][bench.START_UP:]
+    bits = bench.tone_run(model)[0]
     sndr = loop.sndr_db(bits, bench.TONE_HZ)
 
-    phase = 2 * np.pi * np.arange(count) / count
-    window = 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
-    power = np.abs(np.fft.rfft(bits * window)) ** 2
+    power = np.abs(np.fft.rfft(bits * loop.blackman_harris(bits.size))) ** 2
     power_db = 10 * np.log10(power / power.max() + 1e-30) - 6.0
-    frequency = np.arange(power.size) * loop.SAMPLE_RATE / count
+    frequency = np.arange(power.size) * loop.SAMPLE_RATE / bits.size
 
     _, axes = plt.subplots(figsize=SIZE)
     axes.semilogx(frequency[1:], power_db[1:], lw=0.6, color="tab:blue")
@@ -113,7 +109,8 @@ def loop_gain(folders):
     path = find(folders, "int1_ac/tt_temp_-20/int1_loop.txt")[0]
     table = np.loadtxt(path)
     frequency, magnitude, phase = table[:, 0], table[:, 1], table[:, 3]
-    phase = np.mod(phase + 270, 360) - 270
+    phase = np.degrees(np.unwrap(np.radians(phase)))
+    phase -= 360 * np.round(phase[0] / 360)
     figure_, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
     top.semilogx(frequency, magnitude, color="tab:blue")
     top.axhline(0, color="0.4", lw=0.8)

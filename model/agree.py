@@ -78,15 +78,16 @@ def write_run(folder, vin, header, netlist):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
 
-def decimate(folder, vdd):
+def decisions(folder, vdd, count):
+    """The last count bits of a run and its wrong decisions."""
     time, (dout, latch, _, x2) = measure.read_wrdata(folder / "mod_dc.txt", 4)
-    ends = measure.sample_ends(time, latch, vdd, WINDOW + 1)
-    start = ends[0] - 1e-9
-    bits = measure.bitstream(time, dout, latch, vdd, start=start)
-    if bits.size < WINDOW:
-        raise RunFailed(f"{folder.name}: {bits.size} decisions, {WINDOW} needed")
-    wrong = measure.wrong_decisions(time, x2, dout, latch, vdd, start=start)
-    return sinc3.to_volts(sinc3.last_word(bits[-WINDOW:])), wrong
+    bits, wrong, _ = measure.last_decisions(time, dout, latch, x2, vdd, count)
+    return bits, wrong
+
+
+def decimate(folder, vdd):
+    bits, wrong = decisions(folder, vdd, WINDOW)
+    return sinc3.to_volts(sinc3.last_word(bits)), wrong
 
 
 # ------------------------------------------------------------------------------

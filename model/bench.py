@@ -63,11 +63,12 @@ def noise_terms(model, temp_c):
             "noise_later_uvrms": np.sqrt(rest)}
 
 
-def tone_sndr(model, seed=SEED, noise=True):
+def tone_run(model, seed=SEED, noise=True):
+    """Bits after start-up and both states of the -6 dBFS tone run."""
     count = loop.coherent_count(TONE_HZ, 2**16)
     u = loop.tone(TONE_V, TONE_HZ, START_UP + count)
     bits, x1, x2 = model.run(u, seed=seed, noise=noise)
-    return loop.sndr_db(bits[START_UP:], TONE_HZ), x1, x2
+    return bits[START_UP:], x1, x2
 
 
 def main():
@@ -79,7 +80,8 @@ def main():
 
     noise = np.sqrt(loop.input_noise_v2(model.first, model.second))
     terms = noise_terms(model, temp_c)
-    sndr, x1, x2 = tone_sndr(model)
+    bits, x1, x2 = tone_run(model)
+    sndr = loop.sndr_db(bits, TONE_HZ)
 
     # least gain over the swing that the tone uses
     first, second = model.first, model.second

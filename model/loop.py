@@ -248,6 +248,13 @@ def coherent_count(frequency, least, rate=SAMPLE_RATE):
     return -(-least // period) * period
 
 
+def blackman_harris(count):
+    """The 4-term Blackman-Harris window, periodic."""
+    phase = 2.0 * np.pi * np.arange(count) / count
+    terms = (0.35875, -0.48829, 0.14128, -0.01168)
+    return sum(term * np.cos(k * phase) for k, term in enumerate(terms))
+
+
 def sndr_db(bits, frequency, osr=OSR, rate=SAMPLE_RATE, side_bins=4, dc_bins=4):
     """In-band SNDR of a bitstream with a 4-term Blackman-Harris window.
 
@@ -264,10 +271,7 @@ def sndr_db(bits, frequency, osr=OSR, rate=SAMPLE_RATE, side_bins=4, dc_bins=4):
     periods = frequency * bits.size / rate
     if abs(periods - round(periods)) > 1e-6:
         raise BadParameters(f"the record holds {periods:.3f} tone periods, not a whole number")
-    window = np.array([0.35875, -0.48829, 0.14128, -0.01168])
-    phase = 2.0 * np.pi * np.arange(bits.size) / bits.size
-    weights = sum(term * np.cos(k * phase) for k, term in enumerate(window))
-    power = np.abs(np.fft.rfft(bits * weights)) ** 2
+    power = np.abs(np.fft.rfft(bits * blackman_harris(bits.size))) ** 2
 
     resolution = rate / bits.size
     band = int(rate / (2 * osr) / resolution)

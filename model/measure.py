@@ -119,6 +119,21 @@ def _decided(time, dout, reads, vdd):
     return level
 
 
+def last_decisions(time, dout, latch, x2, vdd, count):
+    """The last count decisions of a loop run, the wrong ones among them, and the sample ends.
+
+    The window starts at the first of the last count + 1 falling edges of
+    latch, so the start-up samples before it are left out.
+    """
+    ends = sample_ends(time, latch, vdd, count + 1)
+    start = ends[0] - 1e-9
+    bits = bitstream(time, dout, latch, vdd, start=start)
+    if bits.size < count:
+        raise BadWaveform(f"{bits.size} decisions, {count} needed")
+    wrong = wrong_decisions(time, x2, dout, latch, vdd, start=start)
+    return bits[-count:], wrong, ends
+
+
 def dc_figures(bits, vin):
     """Decimated output, offset and DC error of a 512-sample run at input vin (V)."""
     volts = sinc3.to_volts(sinc3.last_word(bits))

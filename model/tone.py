@@ -77,13 +77,7 @@ def main():
     if process.returncode != 0:
         raise agree.RunFailed(f"ngspice exited {process.returncode}")
 
-    time, (dout, latch, _, x2) = measure.read_wrdata(run / "mod_dc.txt", 4)
-    ends = measure.sample_ends(time, latch, vdd, SAMPLES + 1)
-    start = ends[0] - 1e-9
-    bits = measure.bitstream(time, dout, latch, vdd, start=start)[-SAMPLES:]
-    if bits.size < SAMPLES:
-        raise agree.RunFailed(f"{bits.size} decisions, {SAMPLES} needed")
-    wrong = measure.wrong_decisions(time, x2, dout, latch, vdd, start=start)
+    bits, wrong = agree.decisions(run, vdd, SAMPLES)
 
     u = loop.tone(TONE_V, TONE_HZ, START + SAMPLES)
     quiet = model.run(u, noise=False)[0][START:]
