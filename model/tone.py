@@ -20,13 +20,14 @@ from pathlib import Path
 
 import numpy as np
 
-from model import agree, blocks, loop, measure
+from model import agree, bench, blocks, loop, measure
 
 SAMPLES = 2048
 TONE_BIN = 3
 TONE_HZ = TONE_BIN * loop.SAMPLE_RATE / SAMPLES
 TONE_V = 0.5 * loop.VREF
 START = 8
+PHASES = 16
 
 
 def hann_sndr(bits, tone_bin=TONE_BIN, osr=loop.OSR):
@@ -42,6 +43,12 @@ def hann_sndr(bits, tone_bin=TONE_BIN, osr=loop.OSR):
     signal = power[tone_bin - 1: tone_bin + 2].sum()
     noise = power[2: band + 1].sum() - signal
     return 10.0 * np.log10(signal / noise)
+
+
+def shifted(phase):
+    """The tone started a share phase/PHASES of a period later."""
+    n = np.arange(START + SAMPLES)
+    return TONE_V * np.sin(2.0 * np.pi * (TONE_HZ * n / loop.SAMPLE_RATE + phase / PHASES))
 
 
 def write_run(folder, header, netlist):
@@ -79,14 +86,21 @@ def main():
 
     bits, wrong = agree.decisions(run, vdd, SAMPLES)
 
+    bench.save(params, temp_c, folder / "params.json")
     u = loop.tone(TONE_V, TONE_HZ, START + SAMPLES)
     quiet = model.run(u, noise=False)[0][START:]
     noisy = model.run(u, seed=1)[0][START:]
+
+    # With four noise bins, one record is one draw of the quantization noise,
+    # so the model is also run at 16 starting phases of the same tone.
+    spread = [hann_sndr(model.run(shifted(phase), noise=False)[0][START:]) for phase in range(PHASES)]
 
     print(f"tone_hz = {TONE_HZ:.3f}")
     print(f"wrong_decisions = {wrong}")
     print(f"transistor_sndr_db = {hann_sndr(2 * bits - 1):.2f}")
     print(f"model_sndr_db = {hann_sndr(quiet):.2f}")
+    print(f"model_sndr_min_db = {min(spread):.2f}")
+    print(f"model_sndr_max_db = {max(spread):.2f}")
     print(f"model_noisy_sndr_db = {hann_sndr(noisy):.2f}")
 
 

@@ -54,3 +54,9 @@ def test_hann_sndr_of_a_garbled_record_fails():
     from model import tone
     with pytest.raises(loop.BadParameters):
         tone.hann_sndr([1.0, np.nan] * 1024)
+
+
+def test_shifted_tone_starts_on_its_phase():
+    from model import tone
+    assert np.allclose(tone.shifted(0), loop.tone(tone.TONE_V, tone.TONE_HZ, tone.START + tone.SAMPLES))
+    assert tone.shifted(4)[0] == pytest.approx(tone.TONE_V)
