@@ -295,8 +295,9 @@ took the phase of cph unwrapped, which would have hidden such a reading as a
 margin of several hundred degrees, so the phases are now wrapped into
 (-360, 0] before each margin.
 
-The nominal offset of the drawn int1 is 23.5 uV at tt with both DAC
-patterns, against 0.07 uV on the schematic and the project's 20 uV. The
+The nominal offset of the drawn int1 was 23.5 uV at tt with both DAC
+patterns (22.4 uV after the output load of section 1.17), against 0.07 uV
+on the schematic and the project's 20 uV. The
 leaves' own wiring is not balanced (sump 64.1 fF and sumn 61.7 fF to vss,
 outp 756 fF and outn 741 fF in all, and the input gate of ota1 couples
 1.2 fF to its own output on one side against 0.3 fF on the other). The row
@@ -486,36 +487,61 @@ both the schematic and the layout script. LVS still matches, and the noise
 row fails (20.37 uV at tt and 85 C in a patched copy, signoff sim of the
 model bench).
 
+1.18 Model against transistors
+------------------------------
+
+The first agree run at tt (signoff sim, before the output load) read
+0.0874 %FS, inside the 0.1 %FS row but with little to spare. The
+transistors gave -0.40071 and +0.40074 V at -0.4 and +0.4 V, and the model
+-0.40003 and +0.40004 V. The model took Cs and Cdac from the extracted
+leaves, which agree within 0.02%, while the drawn int1 moves about 0.23%
+more input charge than DAC charge a sample (section 1.12), and that ratio
+sets the modulator's DC gain. The model's block runs now include the
+int1_gain deck on the drawn int1, and the model takes Cdac as Cs over the
+measured charge ratio. The same run on the final circuit reads 0.0192 %FS
+(transistors -0.40071, 0.0000244 and +0.40076 V, model -0.40087, 0 and
++0.40087 V, no wrong decision).
+
+The first tone run (make tone, before the output load) gave an in-band SNDR
+of 82.15 dB on transistors against 88.79 dB for the noiseless model on the
+same input, length and window, a difference of 6.6 dB. With 2048 samples
+the band holds eight bins of 125 Hz, the tone and its window take bins 2 to
+4, and the noise is read in bins 5 to 8 alone, so one record is one draw of
+the quantization noise. The tone command now also runs the model at 16
+starting phases of the same tone.
+
 2. Whole modulator
 ==================
 
 The whole modulator converts at every corner with the extracted int1. The
-figures below come from the mod_dc runs of the clean-clone CI run of
-20 December 2026 (512 samples after a supply ramp, sinc3 word over samples
-130 to 511, solver settings of section 1.9).
+figures below come from the mod_dc runs of the clean-clone CI run of commit
+2c6442a (512 samples after a supply ramp, sinc3 word over samples 130 to
+511, solver settings of section 1.9).
 
 The following table gives the decimated DC error at each input and corner.
 
 =========  =========  ==============  =============  =============
 Corner     vin (V)    vout (V)        error (%FS)    power (uW)
 =========  =========  ==============  =============  =============
-tt         -0.6       -0.601122       -0.1403        89.40
-tt         -0.4       -0.400732       -0.0916        89.41
-tt         0          0.0000259       0.0032         89.40
-tt         +0.4       0.400764        0.0955         89.40
-tt         +0.6       0.601151        0.1439         89.40
-ss_cold    -0.4       -0.400925       -0.1156        81.04
-ss_cold    0          0.0000214       0.0027         81.03
-ff_hot     0          0.0000435       0.0054         102.00
+tt         -0.6       -0.601086       -0.1358        89.40
+tt         -0.4       -0.400730       -0.0913        89.41
+tt         0          0.0000107       0.0013         89.40
+tt         +0.4       0.400775        0.0969         89.41
+tt         +0.6       0.601125        0.1407         89.40
+ss_cold    -0.4       -0.400905       -0.1131        81.04
+ss_cold    0          0.0000275       0.0034         81.03
+ss_cold    +0.4       0.400935        0.1169         81.04
+ff_hot     -0.4       -0.400806       -0.1008        102.01
+ff_hot     0          0.0000313       0.0039         102.00
+ff_hot     +0.4       0.400896        0.1121         102.00
 =========  =========  ==============  =============  =============
 
-The runs at ss_cold +0.4 V and ff_hot -0.4 and +0.4 V read -0.1156 to
-0.1147 %FS in all (row function). No run has a wrong decision or an
-unsettled dout. The error follows a gain of about 1.0019, which comes from
-the extracted int1, whose Cs charge exceeds its Cdac charge by 0.23%
-(section 1.12). With schematic leaves the same bench read 0 uV at every
-corner at zero input, because the loop settled into the 1010 limit cycle.
-Power includes the bench bias current times vdd.
+No run has a wrong decision or an unsettled dout. The error follows a gain
+of about 1.0019, which comes from the extracted int1, whose Cs charge
+exceeds its Cdac charge by 0.23% (section 1.12). With schematic leaves the
+same bench read 0 uV at every corner at zero input, because the loop
+settled into the 1010 limit cycle. Power includes the bench bias current
+times vdd.
 
 3. Offset extraction checks
 ===========================
@@ -582,7 +608,7 @@ samples of int1_offset from 32 to 8 moved the nominal offset by less than
 kept. A mod_dc run with extracted ota1 and int1_sc took 1633 s on one core
 against 1294 s with the schematic leaves of the same tree.
 
-The clean-clone CI run of 20 December 2026 took 2603 s on 8 cores (43
+The clean-clone CI run of commit 2fa3f8b took 2603 s on 8 cores (43
 minutes, against 66 for the first cut), with the drawn core. The following
 table gives the time of each bench in that run, from the time stamps of its
 deck and log.
@@ -607,6 +633,34 @@ The three drawn cells took about 2 minutes of the run with their DRC, LVS,
 extraction and rows, and the planted faults 11 s. mod_dc holds 80% of the
 simulation time, and its eleven runs fill two waves on 8 cores. A machine
 with 2 cores would take about 2.5 hours, past the 120-minute limit of CI.
+
+The clean-clone CI run of commit 2c6442a, with the model, agree and the
+decimator, took 3530 s on 8 cores (59 minutes). The following table gives
+the time of each bench in that run, from the time stamps of its files.
+
+=================  ======  ===============  ===========
+Bench              Runs    Each (s)         Sum (min)
+=================  ======  ===============  ===========
+mod_dc             11      1310 to 1827     284
+int1_offset        22      72 to 121        31
+agree              1       1359             23, on 3 cores
+int1_held          20      34 to 46         13
+int2_cm            8       84 to 97         12
+int1_gain          20      33 to 37         11
+model              6       54 to 60         6
+decimator_flow     1       271              5, on 2 cores
+int2_swing         6       3 to 40          3
+clockgen_tran      6       8 to 11          1
+int1_ac            6       1 to 3           under 1
+decimator_bench    1       1                under 1
+comparator_tran    3       under 1          under 1
+int2_ac            6       under 1          under 1
+bias_op            6       under 1          under 1
+=================  ======  ===============  ===========
+
+agree started after most of the mod_dc runs, and its three modulator runs
+beside them slowed every run of the last wave. The planted faults took
+114 s, most of it the model at three corners for the missing output load.
 
 5. Offset in mismatch
 =====================
@@ -728,34 +782,40 @@ ota1, int1_sc and int1 are drawn by the Magic scripts in layout/ and each
 passes signoff's DRC (KLayout and Magic) and LVS in a configuration of its
 own. The input pair of ota1 is four units a side in two rows of ABBA and
 BAAB, and the choppers are mirrored about the axis. The 48 MIM units of
-int1_sc sit in a 6 by 8 common-centroid array with a ring of 32 dummies,
-and every group's centroid falls on the array centre. int1 places both
+int1_sc sit in a 6 by 8 common-centroid array with a ring of dummies, two
+of whose corners hold the output load (section 1.17), and every group's
+centroid falls on the array centre. int1 places both
 leaves and draws the wires between them, sump and sumn on one track height
 mirrored about the axis.
 
-The following table gives each drawn cell (signoff run, extracted).
+The following table gives each drawn cell (clean-clone CI run of commit
+2c6442a, extracted).
 
-=========  ===========  ===========  =======================================
-Cell       Area (um2)   Wiring (fF)  Row
-=========  ===========  ===========  =======================================
-ota1       5008         294          ota1_dc_gain, 72.1 to 73.8 dB
-int1_sc    67961        3754         int1_sc_pm, 89.8 to 122.8 deg
-int1       93003        4853         int1_chop_overshoot, 8.6 to 8.7%
-=========  ===========  ===========  =======================================
+=========  ===========  =======================================
+Cell       Area (um2)   Row
+=========  ===========  =======================================
+ota1       5008         ota1_dc_gain, 72.1 to 73.8 dB
+int1_sc    68333        int1_sc_pm, 96.8 to 108.6 deg
+int1       93375        int1_chop_overshoot, 3.6 to 4.1%
+=========  ===========  =======================================
 
-The chop kicks x1 by 8.7% of its value on the extracted int1, against 4.5%
-on the schematic, and recovers in about 80 ns without ringing, so int2
-samples a settled value. The increase comes from the leaves' own wiring.
+Before the output load, the chop kicked x1 by 8.7% of its value on the
+extracted int1, against 4.5% on the schematic, and recovered in about 80 ns
+without ringing, so int2 sampled a settled value. The increase came from
+the leaves' own wiring, and the load has brought it to 4.1% at most.
 The planted layout fault joins the Cdac units of the p side to the Cs bottom
 plate, and LVS of int1_sc fails with it.
 
 8. Open problems
 ================
 
-These problems are open. Each is also on signoff/pending.
+These problems are open. All but the spread of the clockgen delays and the
+balance of the output tracks are on signoff/pending.
 
-- The nominal offset of the drawn int1 reads 23.5 uV against the project's
-  20 uV (section 1.12).
+- The nominal offset of the drawn int1 reads 22.4 and 22.5 uV against the
+  project's 20 uV (sections 1.12 and 1.17).
+- In the channel under the dummy ring of int1_sc, the outp track lies next
+  to vss and the outn track does not (section 1.17).
 - clockgen has 97 devices against the 80 of its budget.
 - The 3 ns delays of clockgen spread from 1.7 ns at ff_hot to 6.9 ns at
   ss_cold, because they come from short-channel PMOS devices.
@@ -763,3 +823,5 @@ These problems are open. Each is also on signoff/pending.
   the input chopper is NMOS only.
 - The held-chopper bench holds state 0 only, because chop_en cannot hold
   state 1.
+- The CI run takes 59 minutes on 8 cores against the 30 that it aims at
+  (section 4).

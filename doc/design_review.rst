@@ -46,8 +46,13 @@ and the test or run that covers it. A row whose run is not built yet says so.
        budgeted at half its value.
      - minor
      - Budget raised to 10.5 uV, input chopper switches held to 2.5 kOhm
-       at 85 C.
-     - noise row (model, not built yet)
+       at 85 C. The model found ota1's sampled noise 1.5 times the budget
+       (20.4 to 21.2 uV in all), and a differential load of two MIM units
+       on int1's outputs brought it to 15.6 to 16.8 uV (design notes,
+       sections 1.16 and 1.17).
+     - noise row (model bench at 85 C at every corner), the planted fault
+       int1_sc_no_load, ``tests/test_model.py`` (known noise with known
+       capacitors)
    * - R4
      - The linear sum of the offset terms was 240 uV against the 200 uV row.
      - minor

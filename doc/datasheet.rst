@@ -1,0 +1,360 @@
+.. ==============================================================================
+.. datasheet.rst                Rhoven modulator datasheet
+.. ==============================================================================
+
+=============================================================
+Rhoven chopper-stabilized second-order delta-sigma modulator
+=============================================================
+
+1. Description
+==============
+
+Rhoven is a fully differential, second-order, single-bit switched-capacitor
+delta-sigma modulator on SKY130 for the DC to 1 kHz band of a wearable ECG
+and respiration front end. It samples at 256 kHz from a 512 kHz clock
+(OSR 128) and converts up to 0.8 V peak differential against a 0.8 V
+reference. Its first integrator is chopped once a sample, in the middle of
+the hold phase, so that its untrimmed input-referred offset stays within
+±200 uV. A sinc3 decimator by 128 in SystemVerilog turns the bitstream into
+22-bit words at 2 kHz.
+
+The loop is the Boser-Wooley form with two delaying integrators and the
+noise transfer function (1 - z^-1)^2. The first integrator is an NMOS-input
+folded-cascode OTA with switched-capacitor common-mode feedback, an input
+chopper between the summing nodes and the OTA, and an output chopper
+between the folded cascode and the outputs. Its integrating capacitors lie
+outside the chopper pair. The chopper breaks before it makes: the input
+side of the old state opens first, its output side next, and then the new
+state closes, so the charge released at the summing nodes does not depend
+on the signal. A static input chop_en holds the chopper in state 0 when
+low.
+
+The first integrator (ota1 and int1_sc) is drawn in Magic and simulated
+extracted. The second integrator, the StrongARM comparator, the DAC drive,
+the bias and the clock generator are xschem schematics, simulated with
+junction areas and estimated wire loads.
+
+2. Block diagram
+================
+
+The signal path and the clocks are shown below.
+
+::
+
+    vinp,vinn ─┐        ┌──────────── int1 ────────────┐       ┌─────── int2 ───────┐
+               └──► int1_sc ──sum──► ota1 (chop) ──out1─┼──► int2_sc ──► ota2 ──out2┼──► comparator ──► dout
+    vrefp,vrefn ──► (Cs, Cdac, Cint)                    │   (Cs2, Cdac2, Cint2)      │        │
+                       ▲                                 └────────────▲───────────────┘        │
+                       └──────────────── dacdrv ◄─────────────────────┴──────── bit ───────────┘
+    clk, chop_en ──► clockgen ── p1 p1d p2 p2d, ch0 ch0d ch1 ch1d, latch ──► all blocks
+    ibias 5 uA ──► bias ── vbn vbp vbcn vbcp ──► ota1, ota2
+    dout, clk, rst_n ──► sinc3 (RTL) ──► word[21:0], word_valid
+
+The capacitors of each integrator are given below, per side. The int1
+values are those that the model bench reads from the extracted int1_sc at
+tt, plate wiring included.
+
+=============  ====================  ====================  ====================
+Integrator     Cs                    Cdac                  Cint
+=============  ====================  ====================  ====================
+int1           4 MIM units, 2.00 pF  4 MIM units, 2.00 pF  16 MIM units, 7.78 pF
+int2           0.25 pF               0.125 pF              1 pF
+=============  ====================  ====================  ====================
+
+A MIM unit is 15 x 15 um of cap_mim_m3_1. The 48 units of int1 sit in a
+common-centroid array with a ring of dummies, two of whose corners carry
+the output load of int1, two units cross-connected between outp and outn.
+
+3. Pins
+=======
+
+The modulator's pins are listed below.
+
+=============  =========  ======================================================
+Pin            Direction  Level
+=============  =========  ======================================================
+vdd, vss       supply     1.62 to 1.98 V, 0 V
+vinp, vinn     input      0.9 V common mode, at most 0.8 V peak differential
+vrefp, vrefn   input      1.3 V and 0.5 V, 0.8 V differential
+vcm            input      0.9 V
+ibias          input      5 uA forced into the pin
+clk            input      512 kHz, 0 to vdd
+chop_en        input      high chops, low holds chopper state 0
+dout           output     bitstream, valid from the mid-p1 edge to the next one
+=============  =========  ======================================================
+
+The decimator's pins are listed below.
+
+=============  =========  ======================================================
+Pin            Direction  Function
+=============  =========  ======================================================
+clk            input      512 kHz, the modulator's clock
+rst_n          input      active-low reset
+dout           input      the modulator's bit, read on every second rising edge
+word[21:0]     output     unsigned, 0 at negative and 2^21 at positive full scale
+word_valid     output     high for one clock when a new word is ready
+=============  =========  ======================================================
+
+4. Electrical characteristics
+=============================
+
+The limits are the specification's. Corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V,
+85 C, low resistors and capacitors). Rows with two temperatures run at -20
+and 85 C at each corner. Every figure comes from the clean-clone CI run of commit 2c6442a on 20 December 2026 (CI) unless its row names
+another run, and each row names its netlist.
+
+The following table gives the binding rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 32 30
+
+   * - Parameter
+     - Limit
+     - Value
+     - Source
+   * - Offset, zero input
+     - within ±200 uV
+     - 10.7 uV tt, 27.5 uV ss_cold, 31.3 uV ff_hot
+     - mod_dc, extracted int1
+   * - Offset in mismatch, 3 sigma about the mean
+     - within ±200 uV
+     - 114.7 uV (mean 30.3 uV, sigma 28.1 uV)
+     - int1_offset, extracted int1, 20 samples at tt
+   * - Gain error in mismatch, 3 sigma about the mean
+     - within ±0.5%
+     - 0.263% (mean 0.227%, sigma 0.012%)
+     - int1_gain, extracted int1, 20 samples at tt
+   * - ota1 DC gain
+     - at least 60 dB
+     - 71.9 to 73.8 dB
+     - int1_ac, extracted ota1 and int1_sc
+   * - ota1 phase margin, integrating phase
+     - at least 60 deg
+     - 95.2 to 109.4 deg
+     - int1_ac, extracted ota1 and int1_sc
+   * - ota1 phase margin, hold phase
+     - at least 45 deg
+     - 86.9 to 89.0 deg
+     - int1_ac, extracted ota1 and int1_sc
+   * - ota1 common-mode phase margin
+     - at least 45 deg
+     - 93.6 to 96.1 deg
+     - int1_ac, extracted ota1 and int1_sc
+   * - ota2 phase margin, integrating phase
+     - at least 60 deg
+     - 93.0 to 117.0 deg
+     - int2_ac, schematic
+   * - ota2 phase margin, hold phase
+     - at least 45 deg
+     - 76.3 to 79.3 deg
+     - int2_ac, schematic
+   * - ota2 common-mode phase margin
+     - at least 45 deg
+     - 77.0 to 78.2 deg
+     - int2_ac, schematic
+   * - In-band input noise at 85 C, an estimate from .noise and kT/C
+     - at most 20 uVrms
+     - 16.0 uV tt, 15.6 uV ss_cold, 16.8 uV ff_hot
+     - model, block runs of the extracted ota1 and int1_sc
+   * - SNDR, -6 dBFS 100 Hz tone, DC to 1 kHz
+     - at least 78 dB
+     - 80.7 to 83.3 dB
+     - model, block runs of the extracted ota1 and int1_sc
+   * - Power at tt, clock generator and bias current included
+     - at most 150 uW
+     - 89.4 uW
+     - mod_dc, extracted int1
+   * - DC error at ±0.4 and ±0.6 V, tt
+     - within ±0.5 %FS
+     - -0.136 to 0.141 %FS
+     - mod_dc, extracted int1
+   * - DC error at ±0.4 V, every corner
+     - within ±0.5 %FS
+     - -0.113 to 0.117 %FS
+     - mod_dc, extracted int1
+   * - Model against transistors at -0.4, 0 and +0.4 V, tt
+     - within 0.1 %FS
+     - 0.019 %FS
+     - agree, extracted int1 and model
+   * - Decimator words that differ from the model, unknown output bits
+     - 0 and 0
+     - 0 and 0
+     - decimator_bench, RTL in Icarus
+   * - Decimator setup and hold slack, slow and fast with a 5% derate
+     - at least 0 ns
+     - 900.0 ns and 0.096 ns
+     - decimator_flow, routed on sky130hd
+   * - Decimator routing and antenna violations
+     - 0
+     - 0
+     - decimator_flow, routed on sky130hd
+
+The offset at the corners (at most 31.3 uV) meets the ±50 uV stretch row.
+The 3-sigma offset in mismatch (114.7 uV) and the SNDR (80.7 dB at the worst
+corner, against 84 dB) do not meet theirs. The modulator's DC transfer has a
+gain of about 1.0019, because the drawn int1 moves 0.23% more input charge
+than DAC charge a sample.
+
+4.1 Chopped and unchopped offset
+--------------------------------
+
+int1_held runs the offset bench of the first integrator with chop_en low,
+which holds the chopper in state 0, on the same 20 mismatch seeds as
+int1_offset. The table below puts the two spreads side by side (CI,
+extracted int1, tt).
+
+===================  ============  ============
+Chopper              Mean          Sigma
+===================  ============  ============
+held in state 0      178.9 uV      5262.5 uV
+chopping             30.3 uV       28.1 uV
+===================  ============  ============
+
+Chopping divides the spread by 187.
+
+What is left after chopping comes from the mismatch of the charge that the
+switches at the summing nodes and top plates release, which the chopper
+does not touch.
+
+4.2 Model against transistors
+-----------------------------
+
+@@AGREE@@
+
+5. Error budget
+===============
+
+The budget is input-referred. The offset and gain terms are 3 sigma in
+mismatch, and the noise terms are in band at 85 C. The plan's budget stands
+beside each measured figure.
+
+The following table gives the offset.
+
+==============================================  ==========  ====================================
+Term                                            Budget      Measured
+==============================================  ==========  ====================================
+input chopper, NMOS 12/0.15                     50 uV       50.6 uV (schematic, threshold step)
+p2d switches, minimum transmission gates        40 uV       38.7 uV (schematic, threshold step)
+p1 top-plate switches, minimum gates            40 uV       38.8 uV (schematic, threshold step)
+chopped residual of ota1                        50 uV       2.1 uV (schematic, threshold step)
+ota2 offset over the gain of int1               20 uV       not measured
+root-sum-square plus 20 uV systematic           113 uV      114.7 uV (30.3 uV mean, CI)
+==============================================  ==========  ====================================
+
+The shares come from a threshold step on one device of each group at a
+time in int1_offset (design notes, section 5). The mean of 30.3 uV in
+mismatch and the nominal 22.4 uV of the drawn int1 come from the unequal
+wiring of int1_sc's top plates (design notes, sections 1.12 and 1.17).
+
+The following table gives the gain.
+
+==============================================  ==========  ====================================
+Term                                            Budget      Measured
+==============================================  ==========  ====================================
+Cdac/Cs ratio in mismatch, 3 sigma              0.15%       0.036% (CI)
+Cs against Cdac charge of the drawn int1                    0.227% mean (CI)
+leak of x1 from the finite gain, 1/A0           0.1%        0.025% at 71.9 dB (CI)
+==============================================  ==========  ====================================
+
+The following table gives the noise, from the model bench at tt and 85 C
+(CI). The kT/C term is that of the sampling phase, from the extracted
+capacitors. The term of int1's integrating phase comes from .noise of int1
+held in p2 and holds ota1, its chopper switches, p2d and the kT/C of that
+phase. The last term holds int1's hold phase and int2, shaped by the loop.
+
+==============================================  ==========  ====================================
+Term                                            Budget      Measured
+==============================================  ==========  ====================================
+kT/C of Cs and Cdac in the sampling phase       8.8 uV      8.8 uV
+integrating phase, kT/C and ota1                13.7 uV     13.1 uV
+int2, CMFB and flicker after chopping           4 uV        2.8 uV
+total thermal noise                             16.7 uV     16.0 uV
+==============================================  ==========  ====================================
+
+The plan budgets 12.4 uV for the kT/C of both phases and 10.5 uV for ota1,
+which the table splits by phase. The .noise term counts ota1's flicker as
+if it were not chopped, so the estimate errs high by about 4% of its power.
+The total is 15.6 uV at ss_cold and 16.8 uV at ff_hot, whose low
+capacitors raise kT/C.
+
+6. Typical curves
+=================
+
+The curves below are drawn by doc/plots.py from the runs that each caption
+names.
+
+.. figure:: plot_spectrum.png
+
+   Model spectrum of a -6 dBFS 100 Hz tone at tt and -20 C, 66,560 samples,
+   Blackman-Harris window, with the block results of the extracted int1
+   (model bench, CI).
+
+.. figure:: plot_transfer.png
+
+   Error of the decimated output against the DC input at tt, mod_dc with
+   the extracted int1 (CI).
+
+.. figure:: plot_offset.png
+
+   Offset spread of the chopped first integrator in 20 mismatch samples at
+   tt, int1_offset with the extracted int1 (CI).
+
+.. figure:: plot_loop_gain.png
+
+   Loop gain of int1 in the integrating phase at tt and -20 C, int1_ac with
+   the extracted ota1 and int1_sc (CI).
+
+7. Layout
+=========
+
+The first integrator is drawn in Magic by layout/ota1.tcl,
+layout/int1_sc.tcl and layout/int1.tcl. Each cell passes DRC in Magic and
+KLayout and matches its schematic in Netgen (signoff/ota1.toml,
+int1_sc.toml and int1.toml, CI). The schematics of ota1 and int1_sc are in
+doc/schematic_ota1.png and doc/schematic_int1_sc.png.
+
+.. figure:: layout_int1.png
+
+   int1, with ota1 above the capacitor array of int1_sc.
+
+The drawn cells have the areas and figures below (CI).
+
+=========  ===========  ===========================================
+Cell       Area         Own row
+=========  ===========  ===========================================
+ota1       5,008 um2    DC gain 72.1 to 73.8 dB
+int1_sc    68,333 um2   phase margin with ota1, 96.8 to 108.6 deg
+int1       93,375 um2   overshoot after the chop, 3.6 to 4.1%
+=========  ===========  ===========================================
+
+The sinc3 decimator is 874 placed cells of sky130hd (163 flip-flops) on a
+148 um square die, routed by the stock OpenROAD flow in 267 s (CI).
+
+8. State of sign-off
+====================
+
+CI runs `signoff run` on signoff/rhoven.toml, ota1.toml, int1_sc.toml and
+int1.toml. The three drawn cells end in SIGNOFF PASS, and rhoven in
+SIGNOFF OPEN, because one project row fails and stands on signoff/pending.
+Every row of the specification is met. The three planted faults (the
+cascode bias of ota1, the missing output load of int1, a comb register of
+the decimator one bit short) are each caught by their rows, and a fourth,
+a Cdac plate joined to Cs, by LVS of int1_sc.
+
+The following table gives what stands on signoff/pending.
+
+=====================  ====================================================
+Item                   Reason
+=====================  ====================================================
+offset_nominal         The nominal offset of the drawn int1 reads 22.4 and
+                       22.5 uV at tt against the project's own 20 uV,
+                       from the unequal wiring of int1_sc's top plates.
+clockgen_devices       clockgen has 97 devices against the 80 of its budget.
+ota1_ports             ota1 and int1 keep the ports ch0b and ch1b, which
+                       drive no device.
+held_state_one         chop_en can hold the chopper in state 0 only.
+ci_time                The CI run takes 59 minutes on 8 cores against the
+                       30 that it aims at.
+=====================  ====================================================
