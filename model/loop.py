@@ -124,12 +124,12 @@ def sampled_noise_v2(stage, integrating_v2, temp_c):
     return sampling + (1.0 - stage.feedback) ** 2 * integrating_v2
 
 
-def input_noise_v2(first, second, comparator_v2=0.0, osr=OSR):
+def input_noise_v2(first, second, osr=OSR):
     """In-band input-referred noise power (V^2) of the loop, from white sample noise.
 
     e1 adds where the input does. h1 and e2 come in after one integrator and
     are shaped by (1 - z^-1), whose mean square over the band is
-    pi^2/(3 osr^2); h2 and the comparator come after two, pi^4/(5 osr^4).
+    pi^2/(3 osr^2), and h2 comes after two, pi^4/(5 osr^4).
     """
     first_order = np.pi**2 / (3.0 * osr**2)
     second_order = np.pi**4 / (5.0 * osr**4)
@@ -139,7 +139,7 @@ def input_noise_v2(first, second, comparator_v2=0.0, osr=OSR):
         first.noise_v2 / gain1**2
         + first.hold_noise_v2 * first_order / gain1**2
         + second.noise_v2 * first_order / gain2**2
-        + (second.hold_noise_v2 + comparator_v2) * second_order / gain2**2
+        + second.hold_noise_v2 * second_order / gain2**2
     ) / osr
 
 
