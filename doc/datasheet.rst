@@ -101,8 +101,9 @@ word_valid     output     high for one clock when a new word is ready
 The limits are the specification's. Corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V,
 85 C, low resistors and capacitors). Rows with two temperatures run at -20
-and 85 C at each corner. Every figure comes from the clean-clone CI run of commit 2c6442a on 20 December 2026 (CI) unless its row names
-another run, and each row names its netlist.
+and 85 C at each corner. Every figure comes from the clean-clone CI run of
+commit 2c6442a on 20 December 2026 (CI) unless its row names another run,
+and each row names its netlist.
 
 The following table gives the binding rows.
 
@@ -212,16 +213,32 @@ held in state 0      178.9 uV      5262.5 uV
 chopping             30.3 uV       28.1 uV
 ===================  ============  ============
 
-Chopping divides the spread by 187.
-
-What is left after chopping comes from the mismatch of the charge that the
-switches at the summing nodes and top plates release, which the chopper
-does not touch.
+Chopping divides the spread by 187. What is left comes from the mismatch of
+the charge that the switches at the summing nodes and top plates release,
+which the chopper does not touch.
 
 4.2 Model against transistors
 -----------------------------
 
-@@AGREE@@
+The model takes every parameter from block runs at its own corner (design
+notes, section 1.15), and agree runs the whole modulator on transistors
+beside it. The following table gives the decimated outputs at tt (CI,
+extracted int1, 388 samples, the last full sinc3 word).
+
+==========  ===============  ===============
+Input (V)   Transistors (V)  Model (V)
+==========  ===============  ===============
+-0.4        -0.4007133       -0.4008667
+0           0.0000244        0
++0.4        +0.4007645       +0.4008675
+==========  ===============  ===============
+
+The largest difference is 0.019 %FS. On a -6 dBFS tone at 375 Hz over 2048
+samples at tt, with a Hann window and the tone on bin 3 of eight in band,
+the transistors give an in-band SNDR of 82.15 dB and the noiseless model
+83.88 dB on the same input (make tone, commit b6c4c0e, extracted int1). With
+four noise bins each record is one draw of the quantization noise, and the
+model reads 77.5 to 89.3 dB over 16 starting phases of the same tone.
 
 5. Error budget
 ===============

@@ -508,7 +508,11 @@ same input, length and window, a difference of 6.6 dB. With 2048 samples
 the band holds eight bins of 125 Hz, the tone and its window take bins 2 to
 4, and the noise is read in bins 5 to 8 alone, so one record is one draw of
 the quantization noise. The tone command now also runs the model at 16
-starting phases of the same tone.
+starting phases of the same tone. On the final circuit (make tone, commit
+b6c4c0e, 93 minutes) the transistors give 82.15 dB, the noiseless model
+83.88 dB, a difference of 1.7 dB, and the model 77.5 to 89.3 dB over the 16
+phases, no wrong decision. With its noise the model reads 85.02 dB on the
+same record.
 
 2. Whole modulator
 ==================
