@@ -92,6 +92,25 @@ def test_decisions_inside_the_band_are_not_counted():
     assert measure.wrong_decisions(time, x2, dout, latch, VDD, band=0.1e-3) == len(bits)
 
 
+def test_last_decisions_take_the_window_after_start_up():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    time, dout, latch = clocked_waveforms(bits)
+    x2 = decided_x2(bits, time)
+    for sample in (1, 7):
+        x2[(time > 2 * sample * PERIOD) & (time < (2 * sample + 1) * PERIOD)] *= -1
+    last, wrong, ends = measure.last_decisions(time, dout, latch, x2, VDD, 4)
+    assert list(last) == bits[-4:]
+    assert wrong == 1
+    assert ends.size == 5
+
+
+def test_last_decisions_fail_on_a_short_run():
+    bits = [1, 0, 0, 1]
+    time, dout, latch = clocked_waveforms(bits)
+    with pytest.raises(measure.BadWaveform):
+        measure.last_decisions(time, dout, latch, decided_x2(bits, time), VDD, 4)
+
+
 def test_dout_between_rails_fails():
     time, dout, latch = clocked_waveforms([1, 0, 1])
     with pytest.raises(measure.BadWaveform):
@@ -218,3 +237,19 @@ def test_wrdata_columns():
     assert list(time) == [0.0, 1e-9, 2e-9]
     assert list(first) == [0.0, 1.8, 1.8]
     assert list(second) == [1.8, 0.0, 0.9]
+
+
+def test_charge_ratio_run_reads_the_marked_steps():
+    # a 0.2% charge ratio error moves x1 by +-0.4 mV a step, and 0.1 mV of offset rides on both
+    steps = np.concatenate([np.full(8, 0.5e-3), np.full(8, -0.3e-3)])
+    states = np.concatenate([[0.0], np.cumsum(steps)])
+    time = np.linspace(0, 17 * 2 * PERIOD, 17 * 400 + 1)
+    sample = np.floor(time / (2 * PERIOD)).astype(int)
+    latch = np.where((time % (2 * PERIOD)) < PERIOD, VDD, 0.0)
+    x1 = states[np.clip(sample, 0, 16)]
+    up = ((sample >= 0) & (sample < 8)).astype(float)
+    down = ((sample >= 8) & (sample < 16)).astype(float)
+    mean, error = measure.charge_ratio_run(time, x1, latch, up, down, VDD, early=0.0)
+    assert error == pytest.approx(0.002, abs=1e-9)
+    with pytest.raises(measure.BadWaveform):
+        measure.charge_ratio_run(time, x1, latch, up, 0 * down, VDD, early=0.0)
