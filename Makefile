@@ -111,7 +111,7 @@ sim: cells layout
 
 # model beside the transistors on a -6 dBFS tone, 2048 samples at tt
 tone: cells layout
-	@echo "tone at tt: 2048 samples on transistors and the model, about 85 minutes on one core"
+	@echo "tone at tt: 2048 samples on transistors and the model, 75 to 95 minutes on one core"
 	signoff sim signoff/sim/mod_tone.toml tone --corner tt --out build/tone -j 1
 
 # ------------------------------------------------------------------------------
