@@ -78,6 +78,31 @@ def write_run(folder, vin, header, netlist):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
 
+def start(run):
+    """ngspice on the run's deck in the background, with its log beside it."""
+    log = open(run / "ngspice.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "mod.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def model_beside(runs, folder, header, netlist, temp_c):
+    """Block results and the model, made while the transistor runs go on.
+
+    runs maps each run folder to what start gave. Fails once all have ended
+    if any of them failed.
+    """
+    try:
+        params = blocks.measure(folder / "blocks", header, netlist)
+        model = loop.from_blocks(params, temp_c)
+    finally:
+        for process, log in runs.values():
+            process.wait()
+            log.close()
+    for run, (process, _) in runs.items():
+        if process.returncode != 0:
+            raise RunFailed(f"ngspice exited {process.returncode} in {run.name}")
+    return params, model
+
+
 def decisions(folder, vdd, count):
     """The last count bits of a run and its wrong decisions."""
     time, (dout, latch, _, x2) = measure.read_wrdata(folder / "mod_dc.txt", 4)
@@ -118,26 +143,13 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
 
     # three transistor runs side by side
-    runs = {}
-    for vin in INPUTS:
-        run = folder / f"mod_{label(vin)}"
+    folders = {vin: folder / f"mod_{label(vin)}" for vin in INPUTS}
+    for vin, run in folders.items():
         write_run(run, vin, header, netlist)
-        log = open(run / "ngspice.log", "w")
-        runs[vin] = (run, subprocess.Popen(["ngspice", "-b", "mod.sp"], cwd=run, stdout=log,
-                                           stderr=subprocess.STDOUT))
-
-    try:
-        params = blocks.measure(folder / "blocks", header, netlist)
-        model = loop.from_blocks(params, temp_c)
-    finally:
-        for run, process in runs.values():
-            process.wait()
+    _, model = model_beside({run: start(run) for run in folders.values()}, folder, header, netlist, temp_c)
 
     transistor, predicted = [], []
-    for vin in INPUTS:
-        run, process = runs[vin]
-        if process.returncode != 0:
-            raise RunFailed(f"ngspice exited {process.returncode} in {run.name}")
+    for vin, run in folders.items():
         vout, wrong = decimate(run, vdd)
         modelled = model_output(model, vin)
         transistor.append(vout)

@@ -14,7 +14,6 @@ model's figure with its noise is printed beside them.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -74,15 +73,7 @@ def main():
 
     run = folder / "mod_tone"
     write_run(run, header, netlist)
-    with open(run / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "mod.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-        try:
-            params = blocks.measure(folder / "blocks", header, netlist)
-            model = loop.from_blocks(params, temp_c)
-        finally:
-            process.wait()
-    if process.returncode != 0:
-        raise agree.RunFailed(f"ngspice exited {process.returncode}")
+    params, model = agree.model_beside({run: agree.start(run)}, folder, header, netlist, temp_c)
 
     bits, wrong = agree.decisions(run, vdd, SAMPLES)
 

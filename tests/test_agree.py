@@ -60,3 +60,25 @@ def test_shifted_tone_starts_on_its_phase():
     from model import tone
     assert np.allclose(tone.shifted(0), loop.tone(tone.TONE_V, tone.TONE_HZ, tone.START + tone.SAMPLES))
     assert tone.shifted(4)[0] == pytest.approx(tone.TONE_V)
+
+
+def test_model_is_built_beside_runs_and_a_failed_run_fails(tmp_path, monkeypatch):
+    import subprocess
+    from model import blocks
+
+    monkeypatch.setattr(blocks, "measure", lambda *args: {"made": True})
+    monkeypatch.setattr(loop, "from_blocks", lambda params, temp_c: ("model", params, temp_c))
+    runs = {}
+    for name, command in (("good", "true"), ("bad", "false")):
+        folder = tmp_path / name
+        folder.mkdir()
+        log = open(folder / "ngspice.log", "w")
+        runs[folder] = (subprocess.Popen([command], stdout=log), log)
+    with pytest.raises(agree.RunFailed, match="in bad"):
+        agree.model_beside(runs, tmp_path, "header", "netlist", 27.0)
+    assert all(log.closed for _, log in runs.values())
+
+    good = {tmp_path / "good": runs[tmp_path / "good"]}
+    good[tmp_path / "good"] = (subprocess.Popen(["true"]), open(tmp_path / "good" / "ngspice.log", "w"))
+    params, model = agree.model_beside(good, tmp_path, "header", "netlist", 27.0)
+    assert params == {"made": True} and model == ("model", {"made": True}, 27.0)
