@@ -6,18 +6,33 @@ PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+VENV       := build/venv
 LEAVES     := bias ota1 int1_sc ota2 int2_sc comparator dacdrv clockgen
 NETLISTS   := $(LEAVES:%=build/cells/%.spice)
 DRAWN      := ota1 int1_sc
 NEIGHBOURS := ota1 int1_sc bias clockgen dacdrv ota2 int2_sc
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
-PYTHON     ?= python3
+PYTHON     := $(VENV)/bin/python
 VIN        ?= 0
 
-.PHONY: all cells layout pictures schematics plots sim tone rtl-check flow crossings test pytest signoff clean
+# The post scripts, the model and pytest run from the project's own venv, so
+# that a fresh machine needs no Python packages of its own.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv cells layout pictures schematics plots sim tone rtl-check flow crossings test pytest signoff clean
 
 all: cells layout
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy pytest
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -85,18 +100,19 @@ build/layout/schematic/%.spice: build/cells/%.spice
 # needs matplotlib; each curve comes from the first run folder that holds its bench
 PLOT_RUNS ?= build/signoff/rhoven/spec
 
-plots:
+plots: venv
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py $(PLOT_RUNS)
 
 # ------------------------------------------------------------------------------
 # sinc3 decimator
 # ------------------------------------------------------------------------------
 
-rtl-check:
+rtl-check: venv
 	signoff sim signoff/rhoven.toml decimator_bench --corner tt --out build/rtl
 
 # about 4 minutes on 2 cores
-flow:
+flow: venv
 	signoff sim signoff/rhoven.toml decimator_flow --corner tt --out build/flow
 
 # ------------------------------------------------------------------------------
@@ -104,13 +120,13 @@ flow:
 # ------------------------------------------------------------------------------
 
 # signoff/sim/mod_dc.toml holds no rows, so that any input within the range can be run
-sim: cells layout
+sim: venv cells layout
 	@echo "mod_dc at tt, vin = $(VIN) V: supply ramp and 512 samples, about 30 minutes on one core"
 	@echo "deck and log in build/sim/spec/mod_dc/, figures at the end"
 	signoff sim signoff/sim/mod_dc.toml mod_dc --corner tt --at vin=$(VIN) --out build/sim -j 1
 
 # model beside the transistors on a -6 dBFS tone, 2048 samples at tt
-tone: cells layout
+tone: venv cells layout
 	@echo "tone at tt: 2048 samples on transistors and the model, 75 to 95 minutes on one core"
 	signoff sim signoff/sim/mod_tone.toml tone --corner tt --out build/tone -j 1
 
@@ -118,7 +134,7 @@ tone: cells layout
 # Crossings outside CI
 # ------------------------------------------------------------------------------
 
-crossings: cells layout
+crossings: venv cells layout
 	signoff run signoff/sweeps/crossings.toml --out build/crossings -j $$(nproc)
 
 # ------------------------------------------------------------------------------
@@ -127,10 +143,10 @@ crossings: cells layout
 
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff: cells layout
+signoff: venv cells layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $$(nproc); done
 	@echo "---- signoff/pending"
 	@cat signoff/pending
