@@ -43,10 +43,10 @@ cload dout 0 20f
 .tran 20n {tstop} 0 100n
 
 .control
-save v(dout) v(xmod.latch) i(vsupply) v(xmod.out2p) v(xmod.out2n)
+save v(dout) v(xmod.latch) i(vsupply) v(xmod.out2p) v(xmod.out2n) v(clk)
 run
 let x2 = v(xmod.out2p) - v(xmod.out2n)
-wrdata mod_dc.txt v(dout) v(xmod.latch) i(vsupply) x2
+wrdata mod_dc.txt v(dout) v(xmod.latch) i(vsupply) x2 v(clk)
 .endc
 
 .end

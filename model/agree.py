@@ -105,7 +105,7 @@ def model_beside(runs, folder, header, netlist, temp_c):
 
 def decisions(folder, vdd, count):
     """The last count bits of a run and its wrong decisions."""
-    time, (dout, latch, _, x2) = measure.read_wrdata(folder / "mod_dc.txt", 4)
+    time, (dout, latch, _, x2, _) = measure.read_wrdata(folder / "mod_dc.txt", 5)
     bits, wrong, _ = measure.last_decisions(time, dout, latch, x2, vdd, count)
     return bits, wrong
 

@@ -134,6 +134,44 @@ def last_decisions(time, dout, latch, x2, vdd, count):
     return bits[-count:], wrong, ends
 
 
+EDGES = ("p1_start", "mid_p1", "p2_start", "mid_p2")
+
+
+def time_points(time, clk, latch, vdd, start):
+    """Time points a sample after start, in all and for each clock edge of a sample.
+
+    Each point counts for the last edge of clk whose 50% crossing lies no more
+    than 1 ns after it, so the points on an edge's own ramp count with it.
+    latch is high from the middle of p1 until after p2 has started, which
+    tells the rising edge that starts p2 from the one that starts p1. The
+    window runs from the first start of p1 after start to the last one.
+    """
+    rises = crossings(time, clk, THRESHOLD * vdd, rising=True)
+    falls = crossings(time, clk, THRESHOLD * vdd, rising=False)
+    rises = rises[rises > start]
+    falls = falls[falls > start]
+    if rises.size < 3 or falls.size < 2:
+        raise BadWaveform("too few clock edges for a sample")
+    starts_p2 = np.interp(rises, time, latch) > THRESHOLD * vdd
+    p1_starts = rises[~starts_p2]
+    if p1_starts.size < 2 or np.any(starts_p2[1:] == starts_p2[:-1]):
+        raise BadWaveform("p1 and p2 do not alternate on the rising edges of clk")
+
+    first, last = p1_starts[0] - 1e-9, p1_starts[-1] - 1e-9
+    edges = np.concatenate([rises, falls]) - 1e-9
+    edges = np.sort(edges[(edges >= first) & (edges < last)])
+    inside = time[(time >= first) & (time < last)]
+    owner = np.searchsorted(edges, inside, side="right") - 1
+    counts = np.bincount(owner, minlength=edges.size)
+    if edges.size % 4:
+        raise BadWaveform("the window does not hold whole samples")
+    samples = edges.size // 4
+    figures = {"samples": samples, "points_per_sample": inside.size / samples}
+    for index, name in enumerate(EDGES):
+        figures[name] = counts[index::4].sum() / samples
+    return figures
+
+
 def dc_figures(bits, vin):
     """Decimated output, offset and DC error of a 512-sample run at input vin (V)."""
     volts = sinc3.to_volts(sinc3.last_word(bits))

@@ -132,6 +132,63 @@ def test_offset_of_a_stream_one_code_above_mid_scale():
     assert measure.dc_figures(bits, 0.0)["offset_uv"] == pytest.approx(1.6e6 / 2**21)
 
 
+# ------------------------------------------------------------------------------
+# Time points of a sample
+# ------------------------------------------------------------------------------
+
+def clocked_time_points(samples, extra, latch_high_in_p2=True):
+    """Ten points a clock half-period, and extra[k] more 2 ns after edge k of each sample.
+
+    The edges of a sample are p1 start, mid p1, p2 start and mid p2. latch is
+    high from 14 ns after mid p1 to 7 ns after p2 starts, or in p2 alone when
+    latch_high_in_p2 is False, which makes latch mark the wrong rising edge.
+    """
+    half = PERIOD / 2
+    base = np.arange(samples * 4 * 10) * (half / 10) + half / 20
+    added = [edge * half + 2e-9 + np.arange(count) * 1e-11
+             for sample in range(samples) for edge, count in enumerate(extra)
+             for edge in [edge + 4 * sample]]
+    time = np.sort(np.concatenate([base, *added]))
+    phase = (time % (2 * PERIOD)) / half
+    clk = np.where(np.floor(phase) % 2 == 0, VDD, 0.0)
+    edge = np.floor(phase)
+    if latch_high_in_p2:
+        rise, fall = 1 + 14e-9 / half, 2 + 7e-9 / half
+        latch = np.where((phase >= rise) & (phase < fall), VDD, 0.0)
+    else:
+        latch = np.where(edge == 3, VDD, 0.0)
+    return time, clk, latch
+
+
+def test_points_fall_to_the_edge_before_them():
+    time, clk, latch = clocked_time_points(6, [7, 23, 31, 2])
+    figures = measure.time_points(time, clk, latch, VDD, start=0.0)
+    assert figures["samples"] == 4
+    assert figures["p1_start"] == pytest.approx(10 + 7)
+    assert figures["mid_p1"] == pytest.approx(10 + 23)
+    assert figures["p2_start"] == pytest.approx(10 + 31)
+    assert figures["mid_p2"] == pytest.approx(10 + 2)
+    assert figures["points_per_sample"] == pytest.approx(40 + 63)
+
+
+def test_unequal_edges_keep_their_places_in_both_orders():
+    time, clk, latch = clocked_time_points(6, [2, 31, 23, 7])
+    figures = measure.time_points(time, clk, latch, VDD, start=0.0)
+    assert [figures[name] for name in measure.EDGES] == pytest.approx([12, 41, 33, 17])
+
+
+def test_latch_tells_the_edge_that_starts_p2():
+    time, clk, latch = clocked_time_points(6, [7, 23, 31, 2], latch_high_in_p2=False)
+    with pytest.raises(measure.BadWaveform):
+        measure.time_points(time, clk, latch, VDD, start=0.0)
+
+
+def test_time_points_of_a_run_without_clock_fail():
+    time, clk, latch = clocked_time_points(6, [7, 23, 31, 2])
+    with pytest.raises(measure.BadWaveform):
+        measure.time_points(time, clk * 0, latch, VDD, start=0.0)
+
+
 def test_power_from_a_constant_current():
     time = np.linspace(0, 1e-3, 1001)
     power = measure.average_power(time, np.full_like(time, 50e-6), 1.8, 0.2e-3, 0.8e-3, bench_current=5e-6)
