@@ -17,7 +17,7 @@ vchop chop_src 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
 rchop chop_src chop_en 1k
 
 xclock vdd 0 clk chop_en p1 p1b p1d p1db p2 p2b p2d p2db
-+ ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db latch clockgen
++ ch0 ch0d ch0db ch1 ch1d ch1db latch clockgen
 
 * loads: phase lines 0.3 pF, chopper lines 0.1 pF, comparator clock 50 fF
 cp1   p1   0 0.3p
@@ -29,11 +29,9 @@ cp2b  p2b  0 0.3p
 cp2d  p2d  0 0.3p
 cp2db p2db 0 0.3p
 cc0   ch0   0 0.1p
-cc0b  ch0b  0 0.1p
 cc0d  ch0d  0 0.1p
 cc0db ch0db 0 0.1p
 cc1   ch1   0 0.1p
-cc1b  ch1b  0 0.1p
 cc1d  ch1d  0 0.1p
 cc1db ch1db 0 0.1p
 clatch latch 0 50f
@@ -43,7 +41,7 @@ clatch latch 0 50f
 
 .control
 save v(vdd) v(p1) v(p1d) v(p2) v(p2d) v(latch)
-+ v(ch0) v(ch0b) v(ch0d) v(ch0db) v(ch1) v(ch1b) v(ch1d) v(ch1db)
++ v(ch0) v(ch0d) v(ch0db) v(ch1) v(ch1d) v(ch1db)
 run
 
 * ------------------------------------------------------------------------------
@@ -174,7 +172,7 @@ let chop_in_p1_us = (ch0_off - p1_on)*1e6
 let held = (time gt settled) and (time lt release)
 let held_pairs = held[1,$&last]
 let chop_edges_held = 0
-foreach net ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db
+foreach net ch0 ch0d ch0db ch1 ch1d ch1db
   let above = v($net) gt half
   let edges = abs(above[1,$&last] - above[0,$&last - 1])
   let chop_edges_held = chop_edges_held + mean(edges*held_pairs)*length(edges)

@@ -44,11 +44,9 @@ vch0 ch_on 0 {vdd}
 vch1 ch_off 0 0
 rch0 ch_on ch0 200
 rch0d ch_on ch0d 200
-rch0b ch_off ch0b 200
 rch0db ch_off ch0db 200
 rch1 ch_off ch1 200
 rch1d ch_off ch1d 200
-rch1b ch_on ch1b 200
 rch1db ch_on ch1db 200
 
 * input held at vcm
@@ -59,7 +57,7 @@ rinn vcm vinn 1k
 xsc vdd 0 vinp vinn vcm vrefp vrefn sump sumn outp outn cmfb_sc vbn vbp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb int1_sc
 xota vdd_ota 0 inp inn outp outn cmfb vbn vbp vbcn vbcp
-+ ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db ota1
++ ch0 ch0d ch0db ch1 ch1d ch1db ota1
 
 * int2 sampling capacitor (0.25 pF) and wiring, connected in p1 only
 cloadp outp loadp 0.3p

@@ -34,9 +34,9 @@ rchop chop_src chop_en 1k
 * the first integrator, its clocks and DAC drive, int2 as its load
 xbias vdd 0 ibias vbn vbp vbcn vbcp bias
 xclock vdd 0 clk chop_en p1 p1b p1d p1db p2 p2b p2d p2db
-+ ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db latch clockgen
++ ch0 ch0d ch0db ch1 ch1d ch1db latch clockgen
 xint1 vdd 0 vinp vinn vcm vrefp vrefn out1p out1n vbn vbp vbcn vbcp
-+ p1 p1b p1d p1db p2 p2b p2d p2db ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db
++ p1 p1b p1d p1db p2 p2b p2d p2db ch0 ch0d ch0db ch1 ch1d ch1db
 + dacp dacpb dacn dacnb int1
 xint2 vdd 0 out1p out1n vcm vrefp vrefn out2p out2n vbn vbp vbcn vbcp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb int2

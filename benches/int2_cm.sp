@@ -35,7 +35,7 @@ rchop chop_src chop_en 1k
 * int2 in its own loop: comparator, DAC drive and the modulator's wire loads
 xbias vdd 0 ibias vbn vbp vbcn vbcp bias
 xclock vdd 0 clk chop_en p1 p1b p1d p1db p2 p2b p2d p2db
-+ ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db latch clockgen
++ ch0 ch0d ch0db ch1 ch1d ch1db latch clockgen
 xint2 vdd 0 out1p out1n vcm vrefp vrefn out2p out2n vbn vbp vbcn vbcp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb int2
 xcomp vdd 0 out2p out2n latch dout doutb comparator

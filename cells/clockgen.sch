@@ -19,11 +19,9 @@ C {iopin.sym} 0 270 0 0 {name=p9 lab=p2b}
 C {iopin.sym} 0 300 0 0 {name=p10 lab=p2d}
 C {iopin.sym} 0 330 0 0 {name=p11 lab=p2db}
 C {iopin.sym} 0 360 0 0 {name=p12 lab=ch0}
-C {iopin.sym} 0 390 0 0 {name=p13 lab=ch0b}
 C {iopin.sym} 0 420 0 0 {name=p14 lab=ch0d}
 C {iopin.sym} 0 450 0 0 {name=p15 lab=ch0db}
 C {iopin.sym} 0 480 0 0 {name=p16 lab=ch1}
-C {iopin.sym} 0 510 0 0 {name=p17 lab=ch1b}
 C {iopin.sym} 0 540 0 0 {name=p18 lab=ch1d}
 C {iopin.sym} 0 570 0 0 {name=p19 lab=ch1db}
 C {iopin.sym} 0 600 0 0 {name=p20 lab=latch}
@@ -65,8 +63,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 820 700 0 0 {name=M35 L=4 W=0.42 nf=1 ad=0.1218 a
 T {sets the late edge of ch0} 880 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 840 0 0 {name=M37 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {drives 0.1 pF in about 1 ns} 880 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 980 0 0 {name=M39 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {drives 0.1 pF in about 1 ns} 880 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1120 0 0 {name=M41 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {sets the late edge of ch0d} 880 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1260 0 0 {name=M43 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -77,8 +73,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 820 1540 0 0 {name=M47 L=4 W=0.42 nf=1 ad=0.1218 
 T {sets the late edge of ch1} 880 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=M49 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {drives 0.1 pF in about 1 ns} 1300 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 140 0 0 {name=M51 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {drives 0.1 pF in about 1 ns} 1300 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 280 0 0 {name=M53 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {sets the late edge of ch1d} 1300 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 420 0 0 {name=M55 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -153,8 +147,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 2500 700 0 0 {name=M36 L=0.15 W=1.68 nf=1 ad=0.48
 T {fast open edge} 2560 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 840 0 0 {name=M38 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 mult=1 model=pfet_01v8 spiceprefix=X}
 T {drives 0.1 pF in about 1 ns} 2560 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 980 0 0 {name=M40 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {drives 0.1 pF in about 1 ns} 2560 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 1120 0 0 {name=M42 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 mult=1 model=pfet_01v8 spiceprefix=X}
 T {opens 3 ns late} 2560 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 1260 0 0 {name=M44 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -165,8 +157,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 2500 1540 0 0 {name=M48 L=0.15 W=1.68 nf=1 ad=0.4
 T {fast open edge} 2560 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2920 0 0 0 {name=M50 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 mult=1 model=pfet_01v8 spiceprefix=X}
 T {drives 0.1 pF in about 1 ns} 2980 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 140 0 0 {name=M52 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {drives 0.1 pF in about 1 ns} 2980 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2920 280 0 0 {name=M54 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 mult=1 model=pfet_01v8 spiceprefix=X}
 T {opens 3 ns late} 2980 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2920 420 0 0 {name=M56 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -239,16 +229,12 @@ C {capa.sym} 4180 980 0 0 {name=Cw8 m=1 value=30f}
 T {estimated wire load} 4240 960 0 0 0.2 0.2 {}
 C {capa.sym} 4180 1120 0 0 {name=Cw9 m=1 value=15f}
 T {estimated wire load} 4240 1100 0 0 0.2 0.2 {}
-C {capa.sym} 4180 1260 0 0 {name=Cw10 m=1 value=15f}
-T {estimated wire load} 4240 1240 0 0 0.2 0.2 {}
 C {capa.sym} 4180 1400 0 0 {name=Cw11 m=1 value=15f}
 T {estimated wire load} 4240 1380 0 0 0.2 0.2 {}
 C {capa.sym} 4180 1540 0 0 {name=Cw12 m=1 value=15f}
 T {estimated wire load} 4240 1520 0 0 0.2 0.2 {}
 C {capa.sym} 4600 0 0 0 {name=Cw13 m=1 value=15f}
 T {estimated wire load} 4660 -20 0 0 0.2 0.2 {}
-C {capa.sym} 4600 140 0 0 {name=Cw14 m=1 value=15f}
-T {estimated wire load} 4660 120 0 0 0.2 0.2 {}
 C {capa.sym} 4600 280 0 0 {name=Cw15 m=1 value=15f}
 T {estimated wire load} 4660 260 0 0 0.2 0.2 {}
 C {capa.sym} 4600 420 0 0 {name=Cw16 m=1 value=15f}
@@ -331,10 +317,6 @@ C {lab_pin.sym} 840 810 0 0 {name=l72 sel=true lab=ch0}
 C {lab_pin.sym} 800 840 0 1 {name=l73 sel=true lab=ch0_slow}
 C {lab_pin.sym} 840 870 0 0 {name=l74 sel=true lab=vss}
 C {lab_pin.sym} 840 840 0 0 {name=l75 sel=true lab=vss}
-C {lab_pin.sym} 840 950 0 0 {name=l76 sel=true lab=ch0b}
-C {lab_pin.sym} 800 980 0 1 {name=l77 sel=true lab=ch0}
-C {lab_pin.sym} 840 1010 0 0 {name=l78 sel=true lab=vss}
-C {lab_pin.sym} 840 980 0 0 {name=l79 sel=true lab=vss}
 C {lab_pin.sym} 840 1090 0 0 {name=l80 sel=true lab=ch0d_slow}
 C {lab_pin.sym} 800 1120 0 1 {name=l81 sel=true lab=state_inv}
 C {lab_pin.sym} 840 1150 0 0 {name=l82 sel=true lab=vss}
@@ -355,10 +337,6 @@ C {lab_pin.sym} 1260 -30 0 0 {name=l96 sel=true lab=ch1}
 C {lab_pin.sym} 1220 0 0 1 {name=l97 sel=true lab=ch1_slow}
 C {lab_pin.sym} 1260 30 0 0 {name=l98 sel=true lab=vss}
 C {lab_pin.sym} 1260 0 0 0 {name=l99 sel=true lab=vss}
-C {lab_pin.sym} 1260 110 0 0 {name=l100 sel=true lab=ch1b}
-C {lab_pin.sym} 1220 140 0 1 {name=l101 sel=true lab=ch1}
-C {lab_pin.sym} 1260 170 0 0 {name=l102 sel=true lab=vss}
-C {lab_pin.sym} 1260 140 0 0 {name=l103 sel=true lab=vss}
 C {lab_pin.sym} 1260 250 0 0 {name=l104 sel=true lab=ch1d_slow}
 C {lab_pin.sym} 1220 280 0 1 {name=l105 sel=true lab=state}
 C {lab_pin.sym} 1260 310 0 0 {name=l106 sel=true lab=vss}
@@ -507,10 +485,6 @@ C {lab_pin.sym} 2520 870 0 0 {name=l248 sel=true lab=ch0}
 C {lab_pin.sym} 2480 840 0 1 {name=l249 sel=true lab=ch0_slow}
 C {lab_pin.sym} 2520 810 0 0 {name=l250 sel=true lab=vdd}
 C {lab_pin.sym} 2520 840 0 0 {name=l251 sel=true lab=vdd}
-C {lab_pin.sym} 2520 1010 0 0 {name=l252 sel=true lab=ch0b}
-C {lab_pin.sym} 2480 980 0 1 {name=l253 sel=true lab=ch0}
-C {lab_pin.sym} 2520 950 0 0 {name=l254 sel=true lab=vdd}
-C {lab_pin.sym} 2520 980 0 0 {name=l255 sel=true lab=vdd}
 C {lab_pin.sym} 2520 1150 0 0 {name=l256 sel=true lab=ch0d_slow}
 C {lab_pin.sym} 2480 1120 0 1 {name=l257 sel=true lab=state_inv}
 C {lab_pin.sym} 2520 1090 0 0 {name=l258 sel=true lab=vdd}
@@ -531,10 +505,6 @@ C {lab_pin.sym} 2940 30 0 0 {name=l272 sel=true lab=ch1}
 C {lab_pin.sym} 2900 0 0 1 {name=l273 sel=true lab=ch1_slow}
 C {lab_pin.sym} 2940 -30 0 0 {name=l274 sel=true lab=vdd}
 C {lab_pin.sym} 2940 0 0 0 {name=l275 sel=true lab=vdd}
-C {lab_pin.sym} 2940 170 0 0 {name=l276 sel=true lab=ch1b}
-C {lab_pin.sym} 2900 140 0 1 {name=l277 sel=true lab=ch1}
-C {lab_pin.sym} 2940 110 0 0 {name=l278 sel=true lab=vdd}
-C {lab_pin.sym} 2940 140 0 0 {name=l279 sel=true lab=vdd}
 C {lab_pin.sym} 2940 310 0 0 {name=l280 sel=true lab=ch1d_slow}
 C {lab_pin.sym} 2900 280 0 1 {name=l281 sel=true lab=state}
 C {lab_pin.sym} 2940 250 0 0 {name=l282 sel=true lab=vdd}
@@ -643,16 +613,12 @@ C {lab_pin.sym} 4180 950 0 0 {name=l384 sel=true lab=p2db}
 C {lab_pin.sym} 4180 1010 0 0 {name=l385 sel=true lab=vss}
 C {lab_pin.sym} 4180 1090 0 0 {name=l386 sel=true lab=ch0}
 C {lab_pin.sym} 4180 1150 0 0 {name=l387 sel=true lab=vss}
-C {lab_pin.sym} 4180 1230 0 0 {name=l388 sel=true lab=ch0b}
-C {lab_pin.sym} 4180 1290 0 0 {name=l389 sel=true lab=vss}
 C {lab_pin.sym} 4180 1370 0 0 {name=l390 sel=true lab=ch0d}
 C {lab_pin.sym} 4180 1430 0 0 {name=l391 sel=true lab=vss}
 C {lab_pin.sym} 4180 1510 0 0 {name=l392 sel=true lab=ch0db}
 C {lab_pin.sym} 4180 1570 0 0 {name=l393 sel=true lab=vss}
 C {lab_pin.sym} 4600 -30 0 0 {name=l394 sel=true lab=ch1}
 C {lab_pin.sym} 4600 30 0 0 {name=l395 sel=true lab=vss}
-C {lab_pin.sym} 4600 110 0 0 {name=l396 sel=true lab=ch1b}
-C {lab_pin.sym} 4600 170 0 0 {name=l397 sel=true lab=vss}
 C {lab_pin.sym} 4600 250 0 0 {name=l398 sel=true lab=ch1d}
 C {lab_pin.sym} 4600 310 0 0 {name=l399 sel=true lab=vss}
 C {lab_pin.sym} 4600 390 0 0 {name=l400 sel=true lab=ch1db}

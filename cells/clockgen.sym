@@ -53,9 +53,6 @@ T {p2db} -75 214 0 0 0.15 0.15 {}
 B 5 -102.5 237.5 -97.5 242.5 {name=ch0 dir=inout}
 L 7 -100 240 -80 240 {}
 T {ch0} -75 234 0 0 0.15 0.15 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=ch0b dir=inout}
-L 7 -100 260 -80 260 {}
-T {ch0b} -75 254 0 0 0.15 0.15 {}
 B 5 -102.5 277.5 -97.5 282.5 {name=ch0d dir=inout}
 L 7 -100 280 -80 280 {}
 T {ch0d} -75 274 0 0 0.15 0.15 {}
@@ -65,9 +62,6 @@ T {ch0db} -75 294 0 0 0.15 0.15 {}
 B 5 -102.5 317.5 -97.5 322.5 {name=ch1 dir=inout}
 L 7 -100 320 -80 320 {}
 T {ch1} -75 314 0 0 0.15 0.15 {}
-B 5 -102.5 337.5 -97.5 342.5 {name=ch1b dir=inout}
-L 7 -100 340 -80 340 {}
-T {ch1b} -75 334 0 0 0.15 0.15 {}
 B 5 -102.5 357.5 -97.5 362.5 {name=ch1d dir=inout}
 L 7 -100 360 -80 360 {}
 T {ch1d} -75 354 0 0 0.15 0.15 {}

@@ -10,11 +10,11 @@
 * bias and clocks
 xbias vdd vss ibias vbn vbp vbcn vbcp bias
 xclock vdd vss clk chop_en p1 p1b p1d p1db p2 p2b p2d p2db
-+ ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db latch clockgen
++ ch0 ch0d ch0db ch1 ch1d ch1db latch clockgen
 
 * integrators
 xint1 vdd vss vinp vinn vcm vrefp vrefn out1p out1n vbn vbp vbcn vbcp
-+ p1 p1b p1d p1db p2 p2b p2d p2db ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db
++ p1 p1b p1d p1db p2 p2b p2d p2db ch0 ch0d ch0db ch1 ch1d ch1db
 + dacp dacpb dacn dacnb int1
 xint2 vdd vss out1p out1n vcm vrefp vrefn out2p out2n vbn vbp vbcn vbcp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb int2

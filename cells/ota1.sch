@@ -131,13 +131,11 @@ C {iopin.sym} -820 -840 0 1 {name=p8 lab=vbp}
 C {iopin.sym} -820 -810 0 1 {name=p9 lab=vbcn}
 C {iopin.sym} -820 -780 0 1 {name=p10 lab=vbcp}
 C {iopin.sym} 1600 -960 0 0 {name=p11 lab=ch0}
-C {iopin.sym} 1600 -930 0 0 {name=p12 lab=ch0b}
-C {iopin.sym} 1600 -900 0 0 {name=p13 lab=ch0d}
-C {iopin.sym} 1600 -870 0 0 {name=p14 lab=ch0db}
-C {iopin.sym} 1600 -840 0 0 {name=p15 lab=ch1}
-C {iopin.sym} 1600 -810 0 0 {name=p16 lab=ch1b}
-C {iopin.sym} 1600 -780 0 0 {name=p17 lab=ch1d}
-C {iopin.sym} 1600 -750 0 0 {name=p18 lab=ch1db}
+C {iopin.sym} 1600 -930 0 0 {name=p13 lab=ch0d}
+C {iopin.sym} 1600 -900 0 0 {name=p14 lab=ch0db}
+C {iopin.sym} 1600 -870 0 0 {name=p15 lab=ch1}
+C {iopin.sym} 1600 -840 0 0 {name=p17 lab=ch1d}
+C {iopin.sym} 1600 -810 0 0 {name=p18 lab=ch1db}
 C {sky130_fd_pr/pfet3_01v8.sym} -620 -560 0 0 {name=M4 L=2 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} -620 -440 0 0 {name=M6 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -620 -320 0 0 {name=M8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}

@@ -9,11 +9,11 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 380 {}
-L 4 80 380 -80 380 {}
-L 4 -80 380 -80 -20 {}
+L 4 80 -20 80 340 {}
+L 4 80 340 -80 340 {}
+L 4 -80 340 -80 -20 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
-T {@name} -60 385 0 0 0.2 0.2 {}
+T {@name} -60 345 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 7 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
@@ -50,24 +50,18 @@ T {vbcp} -75 194 0 0 0.15 0.15 {}
 B 5 -102.5 217.5 -97.5 222.5 {name=ch0 dir=inout}
 L 7 -100 220 -80 220 {}
 T {ch0} -75 214 0 0 0.15 0.15 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=ch0b dir=inout}
+B 5 -102.5 237.5 -97.5 242.5 {name=ch0d dir=inout}
 L 7 -100 240 -80 240 {}
-T {ch0b} -75 234 0 0 0.15 0.15 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=ch0d dir=inout}
+T {ch0d} -75 234 0 0 0.15 0.15 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=ch0db dir=inout}
 L 7 -100 260 -80 260 {}
-T {ch0d} -75 254 0 0 0.15 0.15 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=ch0db dir=inout}
+T {ch0db} -75 254 0 0 0.15 0.15 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=ch1 dir=inout}
 L 7 -100 280 -80 280 {}
-T {ch0db} -75 274 0 0 0.15 0.15 {}
-B 5 -102.5 297.5 -97.5 302.5 {name=ch1 dir=inout}
+T {ch1} -75 274 0 0 0.15 0.15 {}
+B 5 -102.5 297.5 -97.5 302.5 {name=ch1d dir=inout}
 L 7 -100 300 -80 300 {}
-T {ch1} -75 294 0 0 0.15 0.15 {}
-B 5 -102.5 317.5 -97.5 322.5 {name=ch1b dir=inout}
+T {ch1d} -75 294 0 0 0.15 0.15 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=ch1db dir=inout}
 L 7 -100 320 -80 320 {}
-T {ch1b} -75 314 0 0 0.15 0.15 {}
-B 5 -102.5 337.5 -97.5 342.5 {name=ch1d dir=inout}
-L 7 -100 340 -80 340 {}
-T {ch1d} -75 334 0 0 0.15 0.15 {}
-B 5 -102.5 357.5 -97.5 362.5 {name=ch1db dir=inout}
-L 7 -100 360 -80 360 {}
-T {ch1db} -75 354 0 0 0.15 0.15 {}
+T {ch1db} -75 314 0 0 0.15 0.15 {}

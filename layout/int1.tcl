@@ -68,7 +68,7 @@ box values 0 0 1um 1um
 set per_um [expr {double([lindex [box values] 2])}]
 
 set ports(ota1) {vdd vss inp inn outp outn cmfb vbn vbp vbcn vbcp
-                 ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db}
+                 ch0 ch0d ch0db ch1 ch1d ch1db}
 set ports(int1_sc) {vdd vss vinp vinn vcm vrefp vrefn sump sumn outp outn cmfb
                     vbn vbp p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb}
 set halves(ota1) {inp inn outp outn}
@@ -140,8 +140,8 @@ proc spine {cell net} {
 # track, and those of int1_sc come down to it, or on to the edge for a port.
 
 set int1_ports {vdd vss vinp vinn vcm vrefp vrefn outp outn vbn vbp vbcn vbcp
-                p1 p1b p1d p1db p2 p2b p2d p2db ch0 ch0b ch0d ch0db
-                ch1 ch1b ch1d ch1db dacp dacpb dacn dacnb}
+                p1 p1b p1d p1db p2 p2b p2d p2db ch0 ch0d ch0db
+                ch1 ch1d ch1db dacp dacpb dacn dacnb}
 
 set links {}
 foreach name $channel {

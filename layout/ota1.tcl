@@ -6,15 +6,11 @@
 # Input chopper sizes
 # ------------------------------------------------------------------------------
 # Each finger is drawn as its own device of width w/nf, so the extracted
-# devices merge back into the schematic's one in LVS. A finger count of 0
-# leaves that half of the gate out.
+# devices merge back into the schematic's one in LVS.
 
 set chop_n_w   12
 set chop_n_l   0.15
 set chop_n_nf  1
-set chop_p_w   0.42
-set chop_p_l   0.35
-set chop_p_nf  0
 
 # ------------------------------------------------------------------------------
 # Grid and wiring rules (um)
@@ -143,12 +139,8 @@ set chop_n_b [concat \
     [fingers Mco0bn nfet_01v8_lvt 2 0.15 1 on ch0d outn]]
 set chop_p_a [concat \
     [fingers Mco0ap pfet_01v8_lvt 4 0.35 1 outp ch0db op] \
-    [fingers Mco1ap pfet_01v8_lvt 4 0.35 1 outn ch1db op] \
-    [fingers Mci0ap pfet_01v8_lvt $chop_p_w $chop_p_l $chop_p_nf inp ch0b gp] \
-    [fingers Mci1ap pfet_01v8_lvt $chop_p_w $chop_p_l $chop_p_nf inp ch1b gn]]
+    [fingers Mco1ap pfet_01v8_lvt 4 0.35 1 outn ch1db op]]
 set chop_p_b [concat \
-    [fingers Mci1bp pfet_01v8_lvt $chop_p_w $chop_p_l $chop_p_nf gp ch1b inn] \
-    [fingers Mci0bp pfet_01v8_lvt $chop_p_w $chop_p_l $chop_p_nf gn ch0b inn] \
     [fingers Mco1bp pfet_01v8_lvt 4 0.35 1 on ch1db outp] \
     [fingers Mco0bp pfet_01v8_lvt 4 0.35 1 on ch0db outn]]
 
@@ -168,8 +160,8 @@ set rows [list \
 # Nets that both halves use get a spine on each side, innermost, and their
 # tracks run from one to the other. The pairs take the spines outside them, so
 # that the tracks of both halves of a pair cross the same nets.
-set shared_low  {ch0db ch0d ch0b ch0 vbcp vbp vdd}
-set shared_high {vss vbn vbcn cmfb tail ch1 ch1b ch1d ch1db}
+set shared_low  {ch0db ch0d ch0 vbcp vbp vdd}
+set shared_high {vss vbn vbcn cmfb tail ch1 ch1d ch1db}
 set shared [concat $shared_low $shared_high]
 
 # Pairs from the inside out, the p half left of the axis.
@@ -183,7 +175,7 @@ set pairs {
 }
 
 set ports {vdd vss inp inn outp outn cmfb vbn vbp vbcn vbcp
-           ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db}
+           ch0 ch0d ch0db ch1 ch1d ch1db}
 
 # The tracks of every channel mirror each other about the middle pair, so that
 # both halves of a pair have the same neighbours and pick up the same clock

@@ -35,11 +35,9 @@ rdacnb high dacnb 200
 * chopper held in state 0
 rch0 high ch0 200
 rch0d high ch0d 200
-rch0b 0 ch0b 200
 rch0db 0 ch0db 200
 rch1 0 ch1 200
 rch1d 0 ch1d 200
-rch1b high ch1b 200
 rch1db high ch1db 200
 
 * input held at vcm
@@ -50,7 +48,7 @@ rinn vcm vinn 1k
 xsc vdd 0 vinp vinn vcm vrefp vrefn sump sumn outp outn cmfb_sc vbn vbp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb int1_sc
 xota vdd 0 inp inn outp outn cmfb vbn vbp vbcn vbcp
-+ ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db ota1
++ ch0 ch0d ch0db ch1 ch1d ch1db ota1
 
 * int2 sampling capacitor and wiring, open in p2
 cloadp outp loadp 0.3p

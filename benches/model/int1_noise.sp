@@ -42,11 +42,9 @@ rdacnb high dacnb 200
 * chopper held in state 0
 rch0 high ch0 200
 rch0d high ch0d 200
-rch0b 0 ch0b 200
 rch0db 0 ch0db 200
 rch1 0 ch1 200
 rch1d 0 ch1d 200
-rch1b high ch1b 200
 rch1db high ch1db 200
 
 * input held at vcm through the source resistance of the bench
@@ -57,7 +55,7 @@ rinn vcm vinn 1k
 xsc vdd 0 vinp vinn vcm vrefp vrefn sump sumn outp outn cmfb vbn vbp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb int1_sc
 xota vdd 0 inp inn outp outn cmfb vbn vbp vbcn vbcp
-+ ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db ota1
++ ch0 ch0d ch0db ch1 ch1d ch1db ota1
 vtestp inp sump dc 0 ac 0.5
 vtestn inn sumn dc 0 ac -0.5
 

@@ -53,11 +53,9 @@ rdacnb dacnb_src dacnb 200
 vhigh high 0 {vdd}
 rch0 high ch0 200
 rch0d high ch0d 200
-rch0b 0 ch0b 200
 rch0db 0 ch0db 200
 rch1 0 ch1 200
 rch1d 0 ch1d 200
-rch1b high ch1b 200
 rch1db high ch1db 200
 
 * differential input step early in p1, as the input reaches the bottom plates each p1
@@ -70,7 +68,7 @@ rinn vinn_src vinn 1k
 xsc vdd 0 vinp vinn vcm vrefp vrefn sump sumn outp outn cmfb vbn vbp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb int1_sc
 xota vdd 0 sump sumn outp outn cmfb vbn vbp vbcn vbcp
-+ ch0 ch0b ch0d ch0db ch1 ch1b ch1d ch1db ota1
++ ch0 ch0d ch0db ch1 ch1d ch1db ota1
 
 * The 1 TH paths set the start of x1 and the common mode in the operating point and
 * carry a constant current through the phase that follows.
