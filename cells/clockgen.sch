@@ -26,9 +26,7 @@ C {iopin.sym} 0 540 0 0 {name=p18 lab=ch1d}
 C {iopin.sym} 0 570 0 0 {name=p19 lab=ch1db}
 C {iopin.sym} 0 600 0 0 {name=p20 lab=latch}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {sharp edges for the latches} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=M3 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {sharp edges for the latches} 460 120 0 0 0.2 0.2 {}
+T {inverted clock for the latches} 460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 280 0 0 {name=M7 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {clocked inverter} 460 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=M8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -110,9 +108,7 @@ T {NAND series device} 1720 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 980 0 0 {name=M87 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {drives the comparator clock} 1720 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 0 0 0 {name=M2 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {sharp edges for the latches} 2140 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 140 0 0 {name=M4 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {sharp edges for the latches} 2140 120 0 0 0.2 0.2 {}
+T {inverted clock for the latches} 2140 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 280 0 0 {name=M5 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 mult=1 model=pfet_01v8 spiceprefix=X}
 T {clocked inverter} 2140 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 420 0 0 {name=M6 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -245,12 +241,8 @@ C {lab_pin.sym} 420 -30 0 0 {name=l0 sel=true lab=clk_inv}
 C {lab_pin.sym} 380 0 0 1 {name=l1 sel=true lab=clk}
 C {lab_pin.sym} 420 30 0 0 {name=l2 sel=true lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l3 sel=true lab=vss}
-C {lab_pin.sym} 420 110 0 0 {name=l4 sel=true lab=clk_buf}
-C {lab_pin.sym} 380 140 0 1 {name=l5 sel=true lab=clk_inv}
-C {lab_pin.sym} 420 170 0 0 {name=l6 sel=true lab=vss}
-C {lab_pin.sym} 420 140 0 0 {name=l7 sel=true lab=vss}
 C {lab_pin.sym} 420 250 0 0 {name=l8 sel=true lab=q_inv}
-C {lab_pin.sym} 380 280 0 1 {name=l9 sel=true lab=clk_buf}
+C {lab_pin.sym} 380 280 0 1 {name=l9 sel=true lab=clk}
 C {lab_pin.sym} 420 310 0 0 {name=l10 sel=true lab=div_down}
 C {lab_pin.sym} 420 280 0 0 {name=l11 sel=true lab=vss}
 C {lab_pin.sym} 420 390 0 0 {name=l12 sel=true lab=div_down}
@@ -413,10 +405,6 @@ C {lab_pin.sym} 2100 30 0 0 {name=l176 sel=true lab=clk_inv}
 C {lab_pin.sym} 2060 0 0 1 {name=l177 sel=true lab=clk}
 C {lab_pin.sym} 2100 -30 0 0 {name=l178 sel=true lab=vdd}
 C {lab_pin.sym} 2100 0 0 0 {name=l179 sel=true lab=vdd}
-C {lab_pin.sym} 2100 170 0 0 {name=l180 sel=true lab=clk_buf}
-C {lab_pin.sym} 2060 140 0 1 {name=l181 sel=true lab=clk_inv}
-C {lab_pin.sym} 2100 110 0 0 {name=l182 sel=true lab=vdd}
-C {lab_pin.sym} 2100 140 0 0 {name=l183 sel=true lab=vdd}
 C {lab_pin.sym} 2100 310 0 0 {name=l184 sel=true lab=div_up}
 C {lab_pin.sym} 2060 280 0 1 {name=l185 sel=true lab=r_inv}
 C {lab_pin.sym} 2100 250 0 0 {name=l186 sel=true lab=vdd}
@@ -434,7 +422,7 @@ C {lab_pin.sym} 2060 700 0 1 {name=l197 sel=true lab=q}
 C {lab_pin.sym} 2100 670 0 0 {name=l198 sel=true lab=vdd}
 C {lab_pin.sym} 2100 700 0 0 {name=l199 sel=true lab=vdd}
 C {lab_pin.sym} 2100 870 0 0 {name=l200 sel=true lab=r}
-C {lab_pin.sym} 2060 840 0 1 {name=l201 sel=true lab=clk_buf}
+C {lab_pin.sym} 2060 840 0 1 {name=l201 sel=true lab=clk}
 C {lab_pin.sym} 2100 810 0 0 {name=l202 sel=true lab=q}
 C {lab_pin.sym} 2100 840 0 0 {name=l203 sel=true lab=vdd}
 C {lab_pin.sym} 2100 1010 0 0 {name=l204 sel=true lab=r_inv}
