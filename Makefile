@@ -97,7 +97,7 @@ build/layout/schematic/%.spice: build/cells/%.spice
 # Datasheet curves, outside CI
 # ------------------------------------------------------------------------------
 
-# needs matplotlib; each curve comes from the first run folder that holds its bench
+# each curve comes from the first run folder that holds its bench
 PLOT_RUNS ?= build/signoff/rhoven/spec
 
 plots: venv

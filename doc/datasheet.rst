@@ -102,8 +102,8 @@ The limits are the specification's. Corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V,
 85 C, low resistors and capacitors). Rows with two temperatures run at -20
 and 85 C at each corner. Every figure comes from the clean-clone CI run of
-commit 2c6442a on 20 December 2026 (CI) unless its row names another run,
-and each row names its netlist.
+commit bb8d6f8, started on 20 December 2026 (CI), unless its row names
+another run, and each row names its netlist.
 
 The following table gives the binding rows.
 
@@ -117,15 +117,15 @@ The following table gives the binding rows.
      - Source
    * - Offset, zero input
      - within ±200 uV
-     - 10.7 uV tt, 27.5 uV ss_cold, 31.3 uV ff_hot
+     - 3.1 uV tt, 30.5 uV ss_cold, 31.3 uV ff_hot
      - mod_dc, extracted int1
    * - Offset in mismatch, 3 sigma about the mean
      - within ±200 uV
-     - 114.7 uV (mean 30.3 uV, sigma 28.1 uV)
+     - 140.1 uV (mean 37.8 uV, sigma 34.1 uV)
      - int1_offset, extracted int1, 20 samples at tt
    * - Gain error in mismatch, 3 sigma about the mean
      - within ±0.5%
-     - 0.263% (mean 0.227%, sigma 0.012%)
+     - 0.268% (mean 0.225%, sigma 0.014%)
      - int1_gain, extracted int1, 20 samples at tt
    * - ota1 DC gain
      - at least 60 dB
@@ -137,7 +137,7 @@ The following table gives the binding rows.
      - int1_ac, extracted ota1 and int1_sc
    * - ota1 phase margin, hold phase
      - at least 45 deg
-     - 86.9 to 89.0 deg
+     - 86.9 to 89.1 deg
      - int1_ac, extracted ota1 and int1_sc
    * - ota1 common-mode phase margin
      - at least 45 deg
@@ -161,7 +161,7 @@ The following table gives the binding rows.
      - model, block runs of the extracted ota1 and int1_sc
    * - SNDR, -6 dBFS 100 Hz tone, DC to 1 kHz
      - at least 78 dB
-     - 80.7 to 83.3 dB
+     - 80.0 to 83.9 dB
      - model, block runs of the extracted ota1 and int1_sc
    * - Power at tt, clock generator and bias current included
      - at most 150 uW
@@ -169,11 +169,11 @@ The following table gives the binding rows.
      - mod_dc, extracted int1
    * - DC error at ±0.4 and ±0.6 V, tt
      - within ±0.5 %FS
-     - -0.136 to 0.141 %FS
+     - -0.128 to 0.137 %FS
      - mod_dc, extracted int1
    * - DC error at ±0.4 V, every corner
      - within ±0.5 %FS
-     - -0.113 to 0.117 %FS
+     - -0.111 to 0.114 %FS
      - mod_dc, extracted int1
    * - Model against transistors at -0.4, 0 and +0.4 V, tt
      - within 0.1 %FS
@@ -193,10 +193,10 @@ The following table gives the binding rows.
      - decimator_flow, routed on sky130hd
 
 The offset at the corners (at most 31.3 uV) meets the ±50 uV stretch row.
-The 3-sigma offset in mismatch (114.7 uV) and the SNDR (80.7 dB at the worst
+The 3-sigma offset in mismatch (140.1 uV) and the SNDR (80.0 dB at the worst
 corner, against 84 dB) do not meet theirs. The modulator's DC transfer has a
-gain of about 1.0019, because the drawn int1 moves 0.23% more input charge
-than DAC charge a sample.
+gain of about 1.0017, because the drawn int1 moves about 0.23% more input
+charge than DAC charge a sample.
 
 4.1 Chopped and unchopped offset
 --------------------------------
@@ -209,11 +209,11 @@ extracted int1, tt).
 ===================  ============  ============
 Chopper              Mean          Sigma
 ===================  ============  ============
-held in state 0      178.9 uV      5262.5 uV
-chopping             30.3 uV       28.1 uV
+held in state 0      -1689.1 uV    6213.5 uV
+chopping             37.8 uV       34.1 uV
 ===================  ============  ============
 
-Chopping divides the spread by 187. What is left comes from the mismatch of
+Chopping divides the spread by 182. What is left comes from the mismatch of
 the charge that the switches at the summing nodes and top plates release,
 which the chopper does not touch.
 
@@ -228,9 +228,9 @@ extracted int1, 388 samples, the last full sinc3 word).
 ==========  ===============  ===============
 Input (V)   Transistors (V)  Model (V)
 ==========  ===============  ===============
--0.4        -0.4007133       -0.4008667
-0           0.0000244        0
-+0.4        +0.4007645       +0.4008675
+-0.4        -0.4007088       -0.4008636
+0           0.0000336        0
++0.4        +0.4007469       +0.4008652
 ==========  ===============  ===============
 
 The largest difference is 0.019 %FS. On a -6 dBFS tone at 375 Hz over 2048
@@ -257,21 +257,22 @@ p2d switches, minimum transmission gates        40 uV       38.7 uV (schematic, 
 p1 top-plate switches, minimum gates            40 uV       38.8 uV (schematic, threshold step)
 chopped residual of ota1                        50 uV       2.1 uV (schematic, threshold step)
 ota2 offset over the gain of int1               20 uV       not measured
-root-sum-square plus 20 uV systematic           113 uV      114.7 uV (30.3 uV mean, CI)
+root-sum-square plus 20 uV systematic           113 uV      140.1 uV (37.8 uV mean, CI)
 ==============================================  ==========  ====================================
 
 The shares come from a threshold step on one device of each group at a
-time in int1_offset (design notes, section 5). The mean of 30.3 uV in
-mismatch and the nominal 22.4 uV of the drawn int1 come from the unequal
-wiring of int1_sc's top plates (design notes, sections 1.12 and 1.17).
+time in int1_offset (design notes, section 5). The mean of 37.8 uV in
+mismatch and the nominal 23.7 to 24.0 uV of the drawn int1 come from the
+unequal wiring of int1_sc's top plates (design notes, sections 1.12 and
+1.17).
 
 The following table gives the gain.
 
 ==============================================  ==========  ====================================
 Term                                            Budget      Measured
 ==============================================  ==========  ====================================
-Cdac/Cs ratio in mismatch, 3 sigma              0.15%       0.036% (CI)
-Cs against Cdac charge of the drawn int1                    0.227% mean (CI)
+Cdac/Cs ratio in mismatch, 3 sigma              0.15%       0.043% (CI)
+Cs against Cdac charge of the drawn int1                    0.225% mean (CI)
 leak of x1 from the finite gain, 1/A0           0.1%        0.025% at 71.9 dB (CI)
 ==============================================  ==========  ====================================
 
@@ -341,13 +342,13 @@ The drawn cells have the areas and figures below (CI).
 =========  ===========  ===========================================
 Cell       Area         Own row
 =========  ===========  ===========================================
-ota1       5,008 um2    DC gain 72.1 to 73.8 dB
+ota1       4,681 um2    DC gain 72.1 to 73.8 dB
 int1_sc    68,333 um2   phase margin with ota1, 96.8 to 108.6 deg
-int1       93,375 um2   overshoot after the chop, 3.6 to 4.1%
+int1       93,328 um2   overshoot after the chop, 3.6 to 4.0%
 =========  ===========  ===========================================
 
 The sinc3 decimator is 874 placed cells of sky130hd (163 flip-flops) on a
-148 um square die, routed by the stock OpenROAD flow in 267 s (CI).
+148 um square die, routed by the stock OpenROAD flow in 466 s (CI).
 
 8. State of sign-off
 ====================
@@ -365,13 +366,13 @@ The following table gives what stands on signoff/pending.
 =====================  ====================================================
 Item                   Reason
 =====================  ====================================================
-offset_nominal         The nominal offset of the drawn int1 reads 22.4 and
-                       22.5 uV at tt against the project's own 20 uV,
+offset_nominal         The nominal offset of the drawn int1 reads 23.7 and
+                       24.0 uV at tt against the project's own 20 uV,
                        from the unequal wiring of int1_sc's top plates.
-clockgen_devices       clockgen has 97 devices against the 80 of its budget.
-ota1_ports             ota1 and int1 keep the ports ch0b and ch1b, which
-                       drive no device.
+clockgen_devices       clockgen has 91 devices (82 MOS, 9 MIM) against
+                       the 80 of its budget.
 held_state_one         chop_en can hold the chopper in state 0 only.
-ci_time                The CI run takes 59 minutes on 8 cores against the
-                       30 that it aims at.
+ci_time                The CI run takes 98 minutes and 702 core-minutes
+                       on 8 cores against the 30 minutes and 200
+                       core-minutes that it aims at.
 =====================  ====================================================

@@ -514,38 +514,76 @@ b6c4c0e, 93 minutes) the transistors give 82.15 dB, the noiseless model
 phases, no wrong decision. With its noise the model reads 85.02 dB on the
 same record.
 
+1.19 Cheaper modulator runs
+---------------------------
+
+Each change below was tried to cut the time points or the CPU of a
+modulator run (section 4.4), and each failed as given. The runs are 40
+samples of the mod_dc deck at 0.3 V with the extracted int1, 38 decisions
+counted against the sign of x2 as in mod_dc.
+
+- trtol raised to 2, 3 or 7 beside chgtol = 3e-15 left 2 (ff_hot), 3 and 6
+  wrong decisions, and trtol = 7 with chgtol = 1e-15 left 5. The
+  comparator's fault was traced to chgtol, but trtol still sets how far a
+  step may reach into the latch's regeneration, so both stay.
+- trtol = 1.5 decided every loop sample right at ff_hot at 0.3, 0.4 and
+  -0.6 V (539 points a sample against 623), but comparator_tran decided
+  1 mV wrongly at tt. chgtol of 4e-15 to 1e-14 at trtol = 1 did the same
+  at tt and ff_hot, so 3e-15 is the largest charge tolerance that
+  resolves 1 mV.
+- Device bypass (bypass = 1) gave the same time points and decisions with
+  17% less CPU, but moved the nominal offset of int1_offset from 22.4 to
+  29.2 uV at tt. A device whose terminal voltages change by less than the
+  Newton tolerance keeps the charges and currents of its last evaluation,
+  an error that the offset rows resolve. It is not used.
+- A 250 ns step cap in place of 100 ns left one wrong decision, Gear
+  integration took 855 points a sample against 623 at ff_hot, and
+  itl4 = 30 and newtrunc changed nothing.
+- A 0.2 ns edge on the bench clock in place of 1 ns added 2% of points.
+- In int1_offset a 50 ns step cap in place of 20 ns cut 30% of the points
+  and moved the nominal offset by 0.6 uV. A 100 ns cap left the mean of out1
+  at 210 mV, one DAC step off, and was not traced further. The int1 benches
+  keep their 20 ns cap.
+- A latch stage loaded by 7.5 x 7.5 um in place of 9 x 9 um brought latch
+  1.4 to 4.1 ns after the new chopper state instead of 4.3 to 10.6 ns, and
+  saved 12 points a sample (1.9%) with no change in CPU. The smaller margin
+  was not worth it, and the 9 x 9 um load was kept.
+
 2. Whole modulator
 ==================
 
 The whole modulator converts at every corner with the extracted int1. The
 figures below come from the mod_dc runs of the clean-clone CI run of commit
-2c6442a (512 samples after a supply ramp, sinc3 word over samples 130 to
-511, solver settings of section 1.9).
+bb8d6f8 (512 samples after a supply ramp, sinc3 word over samples 130 to
+511, solver settings of section 1.9), beside those of commit 2c6442a before
+the clock generator and the chopper ports changed.
 
 The following table gives the decimated DC error at each input and corner.
 
-=========  =========  ==============  =============  =============
-Corner     vin (V)    vout (V)        error (%FS)    power (uW)
-=========  =========  ==============  =============  =============
-tt         -0.6       -0.601086       -0.1358        89.40
-tt         -0.4       -0.400730       -0.0913        89.41
-tt         0          0.0000107       0.0013         89.40
-tt         +0.4       0.400775        0.0969         89.41
-tt         +0.6       0.601125        0.1407         89.40
-ss_cold    -0.4       -0.400905       -0.1131        81.04
-ss_cold    0          0.0000275       0.0034         81.03
-ss_cold    +0.4       0.400935        0.1169         81.04
-ff_hot     -0.4       -0.400806       -0.1008        102.01
-ff_hot     0          0.0000313       0.0039         102.00
-ff_hot     +0.4       0.400896        0.1121         102.00
-=========  =========  ==============  =============  =============
+=========  =========  ==============  =============  =============  =============
+Corner     vin (V)    vout (V)        error (%FS)    error (%FS),   power (uW)
+                                                     2c6442a
+=========  =========  ==============  =============  =============  =============
+tt         -0.6       -0.601023       -0.1279        -0.1358        89.37
+tt         -0.4       -0.400681       -0.0852        -0.0913        89.38
+tt         0          0.0000031       0.0004         0.0013         89.38
+tt         +0.4       0.400729        0.0911         0.0969         89.38
+tt         +0.6       0.601094        0.1368         0.1407         89.37
+ss_cold    -0.4       -0.400891       -0.1114        -0.1131        81.02
+ss_cold    0          0.0000305       0.0038         0.0034         81.01
+ss_cold    +0.4       0.400909        0.1137         0.1169         81.01
+ff_hot     -0.4       -0.400805       -0.1006        -0.1008        101.69
+ff_hot     0          0.0000313       0.0039         0.0039         101.69
+ff_hot     +0.4       0.400868        0.1085         0.1121         101.69
+=========  =========  ==============  =============  =============  =============
 
-No run has a wrong decision or an unsettled dout. The error follows a gain
-of about 1.0019, which comes from the extracted int1, whose Cs charge
-exceeds its Cdac charge by 0.23% (section 1.12). With schematic leaves the
-same bench read 0 uV at every corner at zero input, because the loop
-settled into the 1010 limit cycle. Power includes the bench bias current
-times vdd.
+No run has a wrong decision or an unsettled dout. Every figure lies within
+0.008 %FS of the earlier run, the largest move being at tt and -0.6 V. The
+error follows a gain of about 1.0017, which comes from the extracted int1,
+whose Cs charge exceeds its Cdac charge by about 0.23% (section 1.12).
+With schematic leaves the same bench read 0 uV at every corner at zero
+input, because the loop settled into the 1010 limit cycle. Power includes
+the bench bias current times vdd.
 
 3. Offset extraction checks
 ===========================
@@ -580,6 +618,9 @@ comparison at reltol 1e-4 was not repeated with the present bench.
 4. CPU time
 ===========
 
+4.1 First cut
+-------------
+
 The first clean-clone CI run took 3970 s on 8 cores. mod_dc (11 runs of
 1449 to 1615 s) and int1_offset (22 runs of 385 to 510 s) made up most of
 it. The following table gives one run of each changed bench at tt before
@@ -612,6 +653,9 @@ samples of int1_offset from 32 to 8 moved the nominal offset by less than
 kept. A mod_dc run with extracted ota1 and int1_sc took 1633 s on one core
 against 1294 s with the schematic leaves of the same tree.
 
+4.2 Drawn core
+--------------
+
 The clean-clone CI run of commit 2fa3f8b took 2603 s on 8 cores (43
 minutes, against 66 for the first cut), with the drawn core. The following
 table gives the time of each bench in that run, from the time stamps of its
@@ -637,6 +681,9 @@ The three drawn cells took about 2 minutes of the run with their DRC, LVS,
 extraction and rows, and the planted faults 11 s. mod_dc holds 80% of the
 simulation time, and its eleven runs fill two waves on 8 cores. A machine
 with 2 cores would take about 2.5 hours, past the 120-minute limit of CI.
+
+4.3 Model, agree and decimator
+------------------------------
 
 The clean-clone CI run of commit 2c6442a, with the model, agree and the
 decimator, took 3530 s on 8 cores (59 minutes). The following table gives
@@ -665,6 +712,123 @@ bias_op            6       under 1          under 1
 agree started after most of the mod_dc runs, and its three modulator runs
 beside them slowed every run of the last wave. The planted faults took
 114 s, most of it the model at three corners for the missing output load.
+
+4.4 Time points of a modulator sample
+-------------------------------------
+
+A modulator run costs its time points times the work of each, and about
+70% of that work is the evaluation of the MOS devices (ngspice's load
+time, 229 of 323 s in a 40-sample run). clockgen held 88 of the
+modulator's 267 MOS devices. Each point of a run is counted for the last
+edge of clk, less 1 ns, before it, so that each sample splits into the
+four edges p1 start, mid p1 (chop and latch), p2 start and mid p2. mod_dc
+prints that count for every run (points_per_sample and points_EDGE).
+
+The following table gives the points a sample at each edge, from 40-sample
+mod_dc runs at tt and 0.3 V with the extracted int1 (34 samples counted
+after start-up), and the wrong decisions among their last 38.
+
+=====================================  =======  =======  =======  =======  =======  =======
+Change                                 p1       mid p1   p2       mid p2   Total    Wrong
+                                       start             start
+=====================================  =======  =======  =======  =======  =======  =======
+Before: trtol 1, chgtol 3e-15          187.7    204.2    235.9    59.5     687.3    0
+trtol 2                                143.3    149.5    171.7    49.2     513.6    0, 2 at
+                                                                                    ff_hot
+trtol 3                                118.6    122.3    145.9    42.5     429.3    3
+trtol 7                                72.5     78.9     90.5     29.5     271.4    6
+trtol 7, chgtol 1e-15                  87.7     95.2     109.6    31.1     323.5    5
+trtol 7, chgtol 1e-14 (defaults)       62.5     64.9     74.0     28.5     229.9    4
+After: clockgen without its clock      184.7    184.7    228.6    56.6     654.7    0
+buffer and the ch0b, ch1b drivers
+And the latch stage at 7.5 um          184.6    173.6    227.6    56.6     642.4    0
+(not kept)
+=====================================  =======  =======  =======  =======  =======  =======
+
+Within an edge the points gather where transitions follow one another. In
+the run before the change, 40 to 70 points of each edge fell in its first
+3 ns, where clk, its inverter, its buffer, the divider and the first phase
+driver switch in turn, and 20 to 30 fell at each delayed edge (p2 and the
+DAC selects 3 ns after p2d, the chopper's output side 3 ns after its input
+side, the new state 4 ns later, latch 5 to 6 ns after that, p1d and latch
+at the start of p2) and in the settling after p1 and p2 close. The edge in
+the middle of p2, where only clk, its inverter and the flops move, took
+60 points. About 260 steps a sample were rejected beside the 687 accepted.
+Most fall at edges that no source marks: in a trial with clockgen's outputs
+taken from pulse sources, the rejections of a 40-sample run fell from
+11,400 to 4,800, while the points rose with the sources' own breakpoints.
+
+The following table gives the three attempts on the CPU of a modulator
+run. Section 1.19 gives each failure.
+
+=======  ==========================================  ==========================================
+Attempt  Change                                      Figure
+=======  ==========================================  ==========================================
+1        Solver settings: trtol 1.5 to 7, chgtol     Every setting that cut points decided
+         4e-15 to 1e-14, a 250 ns cap, Gear,         wrongly in the loop or in comparator_tran,
+         itl4, newtrunc, device bypass               or moved the offset (bypass, 17% less CPU
+                                                     and 6.8 uV more offset). None is kept.
+2        clockgen: the clock buffer, the ch0b and    654.7 points a sample against 687.3 (-4.7%),
+         ch1b drivers and their loads removed        7% fewer Newton iterations and 10% less
+         (82 MOS against 88)                         CPU in runs side by side. Kept.
+3        Clock edges: a 0.2 ns bench clock edge,     +2%, -1.9% at the same CPU, and -30% in
+         the latch stage at 7.5 um, a 50 ns cap in   int1_offset with 0.6 uV of offset. None
+         the int1 benches                            is kept.
+=======  ==========================================  ==========================================
+
+A modulator run therefore stays near 650 time points a sample, four times
+the 170 that a CI run of 200 core-minutes needs. The points are set by the
+sequence of edges that the timing asks for (twelve groups a sample) and by
+the truncation test that the comparator needs, and neither gives way
+without a wrong decision.
+
+4.5 CI run with the leaner clock generator
+------------------------------------------
+
+The clean-clone CI run of commit bb8d6f8 (empty HOME, .ci/run) took 5870 s
+on 8 cores (98 minutes) and 701.5 core-minutes of CPU, user and system
+time of every process that it waited for. It exited 0 with SIGNOFF OPEN
+on rhoven (offset_nominal alone failing, on signoff/pending) and SIGNOFF
+PASS on ota1, int1_sc and int1. This machine is slower than the one of the
+earlier records: the same int1_offset runs took 111 to 221 s against 72 to
+121 s in the run of commit 2c6442a. A 16-sample mod_dc run took 91 s of
+CPU alone, 122 to 138 s with three others beside it and 132 to 141 s with
+seven, so a run's CPU grows by about half on a loaded machine. The
+following table gives the time of each bench in the run, from the time
+stamps of its files.
+
+=================  ======  ===============  ===========
+Bench              Runs    Each (s)         Sum (min)
+=================  ======  ===============  ===========
+mod_dc             11      2358 to 3008     495
+int1_offset        22      111 to 221       54
+agree              1       2085             35, on 3 cores
+int1_gain          20      46 to 79         20
+int1_held          20      39 to 74         19
+int2_cm            8       98 to 123        15
+model              6       93 to 108        10
+decimator_flow     1       466              8, on 2 cores
+int2_swing         6       5 to 52          3
+clockgen_tran      6       10 to 15         1
+int1_ac            6       1 to 6           under 1
+int2_ac            6       under 2          under 1
+comparator_tran    3       under 2          under 1
+bias_op            6       under 2          under 1
+decimator_bench    1       2                under 1
+=================  ======  ===============  ===========
+
+The drawn cells took about 2 minutes with their DRC, LVS, extraction and
+rows, and the planted faults 164 s. mod_dc holds 75% of the benches' run
+time. Its runs took 626 to 660 points a sample (650 to 656 at tt, 656 to
+660 at ss_cold and 626 to 628 at ff_hot), and at zero input 186, 183, 227
+and 57 points at the four edges at tt. signoff starts the runs in the order of the rows, and
+the agreement row is the last of the locked ones, so agree started after
+the first eight mod_dc runs had ended, beside the last three. No key of
+signoff starts a bench earlier.
+
+The run misses the 30 minutes and the 200 core-minutes of the aim. At
+about 470 core-minutes without the load's share, a 2-core machine would
+take about four hours, so ci_time stays on signoff/pending.
 
 5. Offset in mismatch
 =====================
@@ -742,6 +906,26 @@ the stretch row (50 uV) is missed. The nominal offset with the attempt 2
 sizes is within 0.9 uV at tt, ss_cold and ff_hot with both DAC patterns,
 and the nominal gain error is -0.012% at ss_cold and -0.0001% at ff_hot.
 
+The mismatch of a sample is drawn device by device in the order of the
+netlist, and every int1 bench places clockgen ahead of int1. When clockgen
+lost two devices (section 4.4), each int1 device took another draw, and
+the row read 140.1 uV (mean 37.8 uV, sigma 34.1 uV, CI run of bb8d6f8)
+against 114.7 uV before. The following table tells the draw from the
+circuit (int1_offset, 20 samples at tt, extracted int1, signoff sim).
+
+===========================================  ==========  ==========
+clockgen                                     Mean        Sigma
+===========================================  ==========  ==========
+before, with its clock buffer                23.6 uV     24.0 uV
+after, as in CI                              37.8 uV     34.1 uV
+after, two unconnected devices appended      22.8 uV     22.4 uV
+===========================================  ==========  ==========
+
+The appended devices give int1 back its earlier draws, and the offset
+returns within 1.6 uV of the mean and sigma of the circuit before, so the
+change of the row is a new draw of the mismatch and not of the circuit.
+Twenty samples leave a sigma uncertain by about 16%.
+
 6. Corners and crossings
 ========================
 
@@ -788,25 +972,27 @@ own. The input pair of ota1 is four units a side in two rows of ABBA and
 BAAB, and the choppers are mirrored about the axis. The 48 MIM units of
 int1_sc sit in a 6 by 8 common-centroid array with a ring of dummies, two
 of whose corners hold the output load (section 1.17), and every group's
-centroid falls on the array centre. int1 places both
-leaves and draws the wires between them, sump and sumn on one track height
-mirrored about the axis.
+centroid falls on the array centre. int1 places both leaves and draws the
+wires between them, sump and sumn on one track height mirrored about the
+axis. The unused chopper ports ch0b and ch1b left ota1, int1 and clockgen
+together with their two tracks in ota1's channels, one in each half, so
+the channels stay mirrored.
 
 The following table gives each drawn cell (clean-clone CI run of commit
-2c6442a, extracted).
+bb8d6f8, extracted).
 
 =========  ===========  =======================================
 Cell       Area (um2)   Row
 =========  ===========  =======================================
-ota1       5008         ota1_dc_gain, 72.1 to 73.8 dB
+ota1       4681         ota1_dc_gain, 72.1 to 73.8 dB
 int1_sc    68333        int1_sc_pm, 96.8 to 108.6 deg
-int1       93375        int1_chop_overshoot, 3.6 to 4.1%
+int1       93328        int1_chop_overshoot, 3.6 to 4.0%
 =========  ===========  =======================================
 
 Before the output load, the chop kicked x1 by 8.7% of its value on the
 extracted int1, against 4.5% on the schematic, and recovered in about 80 ns
 without ringing, so int2 sampled a settled value. The increase came from
-the leaves' own wiring, and the load has brought it to 4.1% at most.
+the leaves' own wiring, and the load has brought it to 4.0% at most.
 The planted layout fault joins the Cdac units of the p side to the Cs bottom
 plate, and LVS of int1_sc fails with it.
 
@@ -816,16 +1002,15 @@ plate, and LVS of int1_sc fails with it.
 These problems are open. All but the spread of the clockgen delays and the
 balance of the output tracks are on signoff/pending.
 
-- The nominal offset of the drawn int1 reads 22.4 and 22.5 uV against the
+- The nominal offset of the drawn int1 reads 23.7 and 24.0 uV against the
   project's 20 uV (sections 1.12 and 1.17).
 - In the channel under the dummy ring of int1_sc, the outp track lies next
   to vss and the outn track does not (section 1.17).
-- clockgen has 97 devices against the 80 of its budget.
-- The 3 ns delays of clockgen spread from 1.7 ns at ff_hot to 6.9 ns at
+- clockgen has 91 devices (82 MOS, 9 MIM) against the 80 of its budget.
+- The 3 ns delays of clockgen spread from 1.7 ns at ff_hot to 6.8 ns at
   ss_cold, because they come from short-channel PMOS devices.
-- ota1 and int1 keep the ports ch0b and ch1b, which drive no device since
-  the input chopper is NMOS only.
 - The held-chopper bench holds state 0 only, because chop_en cannot hold
   state 1.
-- The CI run takes 59 minutes on 8 cores against the 30 that it aims at
-  (section 4).
+- The CI run takes 98 minutes and 702 core-minutes on 8 cores against the
+  30 minutes and 200 core-minutes that it aims at, because a modulator run
+  keeps about 650 time points a sample (section 4).

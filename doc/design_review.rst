@@ -239,3 +239,111 @@ that covers it.
      - agree starts its three runs side by side with minutes set.
      - agree took 14 minutes at tt on its own (signoff sim), and its time
        in CI is in the design notes, section 4
+
+4. Review of the plan beyond the specification and of the built tree
+====================================================================
+
+The plan's sections on CPU, sign-off with no open row, the drawn modulator
+and the modes were read against the specification and the built tree, and
+the landed tree was rerun on a clean clone and at inputs that no row uses.
+The table below keeps each finding. A finding whose part is not built yet
+says so and names the run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F20
+     - The locked rows fix about 13.6 modulator runs a CI run, and the
+       other benches take about 86 core-minutes, so 10 core-minutes a run
+       gives about 222 core-minutes, over the 200 that let 2 cores finish
+       within 120 minutes.
+     - serious
+     - The run target is set from that sum (about 6.5 core-minutes with
+       int1 drawn), and mod_dc and agree move to the drawn modulator only
+       once one run of it is measured within it.
+     - The CPU of the clean-clone CI run and of each bench (design notes,
+       section 4). The target is missed and ci_time stays on
+       signoff/pending.
+   * - F21
+     - A listed parent could take the extracted int1 away from a bench
+       that instantiates both the parent and its children.
+     - checked, held in part
+     - Each bench's netlist is confirmed from its run folder whenever a
+       parent is listed.
+     - int1_gain reads about 0.23% at tt only on the extracted int1, and
+       its run folder holds the extracted int1. The drawn leaves are not
+       built yet, and their benches are confirmed when they are.
+   * - F22
+     - Counting decisions against the sign of x2 cannot fail for a layout
+       fault of the drawn modulator, and a stopped divider makes no
+       decisions at all.
+     - serious
+     - The start-up row also requires exactly 48 decisions, 22 ± 2 ones in
+       the last 32 at 0.3 V, and both integrator common modes within
+       10 mV of vcm.
+     - Not built yet. The start-up row of signoff/modulator.toml and its
+       planted layout fault will cover it.
+   * - F23
+     - Two channels inside the modulator would add about 61 uW of OTA
+       current to 89.4 uW, over the 150 uW row.
+     - serious
+     - The two-channel block is a new top cell, and the single channel
+       that the locked rows judge stays as it is.
+     - Not built yet. The power row on the single channel and the
+       two-channel figures of the new top cell will cover it.
+   * - F24
+     - A sinc3 by 256 has a DC gain of 2^24, which a 22-bit word cannot
+       hold, and its 1 kHz word rate puts the first null inside the band.
+     - minor
+     - The word keeps its 22-bit full scale at every ratio, and the ratio
+       of 256 serves a band below 500 Hz alone.
+     - Not built yet. The decimator bench at every ratio, with the known
+       words of a constant input, will cover it.
+   * - F25
+     - Beside seven other single-thread runs, three mod_dc runs passed
+       their 60-minute time-out and agree its 45, and CI ended SIGNOFF
+       FAIL after 121 minutes.
+     - serious
+     - The CPU of a modulator sample is cut at its cause where the
+       decisions allow (design notes, sections 1.19 and 4.4).
+     - The CPU of the clean-clone CI run, printed by .ci/run and recorded
+       in the design notes, section 4.
+   * - F26
+     - A mod_dc sample takes about 686 time points, 590 of them near the
+       four clock edges, at a median step of 0.085 ns.
+     - serious
+     - clockgen lost its clock buffer and the ch0b and ch1b drivers. The
+       solver settings were tried one by one, and trtol = 1 with
+       chgtol = 3e-15 stays, because every looser setting decided wrongly
+       in the loop or in comparator_tran.
+     - mod_dc prints its points a sample at each clock edge in every run,
+       and wrong_decisions is zero in every run (design notes, section 4.4)
+   * - F27
+     - make test ran python3 -m pytest, and a fresh python3 has neither
+       pytest nor SciPy.
+     - minor
+     - The Makefile builds build/venv with NumPy, SciPy and pytest and runs
+       the tests, the post scripts and the model from it.
+     - make pytest on a clean clone with an empty HOME, and .ci/run, which
+       calls make test alone
+   * - F28
+     - make sim at -0.25 V printed offset_uv = -2.5043e+05, the output in
+       microvolts.
+     - minor
+     - mod_dc prints the offset at zero input alone.
+     - make sim VIN=-0.25 on a clean clone (design notes, section 4.4)
+   * - F29
+     - At ss_cold and -20 C int1 settles 0.9978 to 0.9969 of a step in p2,
+       which costs the model 1.5 to 3 dB of SNDR there, and a 2048-sample
+       transistor tone read 4.6 dB under the noiseless model.
+     - serious
+     - Not built yet. The settling of int1 at that corner is to be traced
+       and mended in schematic and layout alike.
+     - int1_settled_fs of the model bench at every corner and make tone at
+       ss_cold beside the model's spread will cover it.

@@ -31,56 +31,63 @@ extracted int1, and int1_ac simulates the extracted leaves.
 
 ## 2. Results
 
-Every figure below comes from the clean-clone CI run of commit 2c6442a on
-20 December 2026 (.ci/run, 3530 s on 8 cores). The int1, int1_offset,
-int1_gain, mod_dc and agree benches simulate the extracted int1, and
-int1_ac and the model's block runs the extracted ota1 and int1_sc. The
-datasheet, doc/datasheet.rst, gives the figures with their budgets.
+Every figure below comes from the clean-clone CI run of commit bb8d6f8,
+started on 20 December 2026 (.ci/run, 5870 s on 8 cores and 701.5
+core-minutes of CPU). The int1, int1_offset, int1_gain, mod_dc and agree
+benches simulate the extracted int1, and int1_ac and the model's block runs
+the extracted ota1 and int1_sc. The datasheet, doc/datasheet.rst, gives the
+figures with their budgets.
 
 The following table gives each row of the specification with its figure.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
-| offset | within ±200 uV | 10.7 uV tt, 27.5 uV ss_cold, 31.3 uV ff_hot | mod_dc, extracted int1 | met |
-| offset_mismatch | 3 sigma within ±200 uV | 114.7 uV (mean 30.3 uV, sigma 28.1 uV, 20 samples at tt) | int1_offset, extracted int1 | met |
-| gain_error | 3 sigma within ±0.5% | 0.263% (mean 0.227%, 20 samples at tt) | int1_gain, extracted int1 | met |
+| offset | within ±200 uV | 3.1 uV tt, 30.5 uV ss_cold, 31.3 uV ff_hot | mod_dc, extracted int1 | met |
+| offset_mismatch | 3 sigma within ±200 uV | 140.1 uV (mean 37.8 uV, sigma 34.1 uV, 20 samples at tt) | int1_offset, extracted int1 | met |
+| gain_error | 3 sigma within ±0.5% | 0.268% (mean 0.225%, 20 samples at tt) | int1_gain, extracted int1 | met |
 | ota1_gain | at least 60 dB | 71.9 to 73.8 dB | int1_ac, extracted leaves | met |
 | ota1_pm | at least 60 deg | 95.2 to 109.4 deg | int1_ac, extracted leaves | met |
-| ota1_pm_hold | at least 45 deg | 86.9 to 89.0 deg | int1_ac, extracted leaves | met |
+| ota1_pm_hold | at least 45 deg | 86.9 to 89.1 deg | int1_ac, extracted leaves | met |
 | ota1_cm_pm | at least 45 deg | 93.6 to 96.1 deg | int1_ac, extracted leaves | met |
 | ota2_pm | at least 60 deg | 93.0 to 117.0 deg | int2_ac, schematic | met |
 | ota2_pm_hold | at least 45 deg | 76.3 to 79.3 deg | int2_ac, schematic | met |
 | ota2_cm_pm | at least 45 deg | 77.0 to 78.2 deg | int2_ac, schematic | met |
 | noise | at most 20 uVrms at 85 C | 15.6 to 16.8 uV (estimate from .noise and kT/C) | model, extracted leaves | met |
-| sndr | at least 78 dB | 80.7 to 83.3 dB | model, extracted leaves | met |
+| sndr | at least 78 dB | 80.0 to 83.9 dB | model, extracted leaves | met |
 | power | at most 150 uW at tt | 89.4 uW | mod_dc, extracted int1 | met |
-| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.136 to 0.141 %FS | mod_dc, extracted int1 | met |
-| function | within ±0.5 %FS at ±0.4 V | -0.113 to 0.117 %FS | mod_dc, extracted int1 | met |
+| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.128 to 0.137 %FS | mod_dc, extracted int1 | met |
+| function | within ±0.5 %FS at ±0.4 V | -0.111 to 0.114 %FS | mod_dc, extracted int1 | met |
 | agreement | within 0.1 %FS | 0.019 %FS | agree, extracted int1 and model | met |
 | decimator_failures, decimator_reset | 0 | 0 and 0 | decimator_bench, RTL | met |
 | decimator_setup, decimator_hold | at least 0 ns | 900.0 ns and 0.096 ns | decimator_flow, sky130hd | met |
 | decimator_route | 0 | 0 | decimator_flow, sky130hd | met |
 
 The stretch rows of offset in mismatch (50 uV) and SNDR (84 dB) are missed,
-and the stretch row of offset at the corners is met.
+and the stretch row of offset at the corners is met. offset_mismatch reads
+higher than the 114.7 uV of the run before, because clockgen, which comes
+ahead of int1 in the benches, lost two devices, so that every int1 device
+took another mismatch draw (design notes, section 5).
 
 The project adds its own rows, all met in the same run but one. The
 comparator decides 1 mV in 0.90 to 1.77 ns under the solver settings of the
 loop benches, and no decision of the eleven mod_dc runs, of agree or of
 int2_cm disagrees with the sign of x2 outside 1 mV, nor is dout unsettled
 as latch falls. The clock generator keeps a p1 to p2 gap of at least
-7.46 ns, ff at 1.62 V included. int2's output common mode stays within
+7.43 ns, ff at 1.62 V included. int2's output common mode stays within
 3.6 mV of vcm, ota2 keeps at least 71.0 dB over the swing of x2 at 0.75 of
 full scale, and the bias mirrors hold their current within -3.6% and +5.2%
-at both temperature ends. The unchopped offset sigma is 5.26 mV against a
-chopped sigma of 28.1 uV (int1_held and int1_offset, 20 samples at tt), a
-ratio of 187 against the goal of 10. The drawn int1 passes DRC and LVS, and
-its overshoot after the chop is 3.6 to 4.1% of x1 before int2 samples
+at both temperature ends. The unchopped offset sigma is 6.21 mV against a
+chopped sigma of 34.1 uV (int1_held and int1_offset, 20 samples at tt), a
+ratio of 182 against the goal of 10. The drawn int1 passes DRC and LVS, and
+its overshoot after the chop is 3.6 to 4.0% of x1 before int2 samples
 (int1_chop, signoff/int1.toml). The nominal offset of the drawn int1 reads
-22.4 and 22.5 uV at tt with the two DAC patterns, over the project's 20 uV
-(offset_nominal, open on signoff/pending).
+23.7 and 24.0 uV at tt with the two DAC patterns, over the project's 20 uV
+(offset_nominal, open on signoff/pending). The CI run itself misses its aim
+of 30 minutes on 8 cores and 200 core-minutes, because a modulator run
+still takes about 650 time points a sample (ci_time, open on
+signoff/pending, and doc/design_notes.rst, section 4).
 
-The DC transfer has a gain of about 1.0019, from the 0.23% by which the
+The DC transfer has a gain of about 1.0017, from the 0.23% by which the
 extracted int1 moves more input charge than DAC charge a sample (design
 notes, section 1.12). The model takes that ratio from its own run of the
 int1_gain deck, and agrees with the transistors within 0.019 %FS.
@@ -99,21 +106,22 @@ The commands are:
 
 | Command | What it does |
 |---|---|
-| `make sim VIN=0.2` | the whole modulator at typical for 512 samples at a DC input (V, default 0), printing the decimated output and the input-referred error in about 30 minutes |
+| `make sim VIN=0.2` | the whole modulator at typical for 512 samples at a DC input (V, default 0), printing the decimated output and the input-referred error (and the offset at zero input) in about 30 minutes |
 | `make tone` | the whole modulator at typical on a -6 dBFS 375 Hz tone for 2048 samples, beside the model on the same input and window, in 75 to 95 minutes |
-| `make test` | pytest, then `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make test` | pytest, then `signoff run` on each configuration in signoff/, then signoff/pending, with the Python packages in build/venv, which it makes first |
 | `make layout` | the drawn cells from their Magic scripts, into build/layout and build/int1 |
 | `make pictures` | the layout pictures in doc/ |
 | `make schematics` | the ota1 and int1_sc schematics as pictures in doc/ (needs rsvg-convert and ImageMagick) |
-| `make plots PLOT_RUNS="..."` | the datasheet's curves in doc/ from sign-off run folders (needs matplotlib) |
+| `make plots PLOT_RUNS="..."` | the datasheet's curves in doc/ from sign-off run folders, with matplotlib added to build/venv |
 | `make rtl-check` | the decimator's self-checking Icarus bench |
 | `make flow` | the decimator through the OpenROAD flow on sky130hd, about 4 minutes |
 | `make crossings` | the block benches at the crossings of process, supply and temperature, outside CI |
 
 Other tools used are ngspice, xschem (with a `.xschem` folder in HOME), Magic
 and Netgen with the sky130A PDK, KLayout's Python module, Icarus Verilog,
-OpenROAD-flow-scripts (FLOW_HOME) with Yosys, and Python 3 with NumPy, SciPy
-and pytest. `.ci/run` installs the Python packages in build/venv.
+OpenROAD-flow-scripts (FLOW_HOME) with Yosys, and Python 3 with its venv
+module. The Makefile installs NumPy, SciPy and pytest from PyPI into
+build/venv, and runs pytest, the post scripts and the model from there.
 
 ## 4. Tree
 
