@@ -375,4 +375,6 @@ held_state_one         chop_en can hold the chopper in state 0 only.
 ci_time                The CI run takes 98 minutes and 702 core-minutes
                        on 8 cores against the 30 minutes and 200
                        core-minutes that it aims at.
+agree_first            signoff starts the runs in the order of the rows,
+                       so agree cannot start before the mod_dc runs.
 =====================  ====================================================
