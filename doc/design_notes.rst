@@ -826,6 +826,11 @@ the agreement row is the last of the locked ones, so agree started after
 the first eight mod_dc runs had ended, beside the last three. No key of
 signoff starts a bench earlier.
 
+`make sim VIN=-0.25` on a clean clone of bb8d6f8 with an empty HOME built
+its venv, netlists and layout and ran mod_dc in 55 minutes, the first 35
+of them beside other runs. It printed vout_v = -0.25043 and error_uv =
+-431.82, no offset figure and no wrong decision, and exited 0.
+
 The run misses the 30 minutes and the 200 core-minutes of the aim. At
 about 470 core-minutes without the load's share, a 2-core machine would
 take about four hours, so ci_time stays on signoff/pending.

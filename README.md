@@ -106,7 +106,7 @@ The commands are:
 
 | Command | What it does |
 |---|---|
-| `make sim VIN=0.2` | the whole modulator at typical for 512 samples at a DC input (V, default 0), printing the decimated output and the input-referred error (and the offset at zero input) in about 30 minutes |
+| `make sim VIN=0.2` | the whole modulator at typical for 512 samples at a DC input (V, default 0), printing the decimated output and the input-referred error (and the offset at zero input) in 30 to 55 minutes |
 | `make tone` | the whole modulator at typical on a -6 dBFS 375 Hz tone for 2048 samples, beside the model on the same input and window, in 75 to 95 minutes |
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, then signoff/pending, with the Python packages in build/venv, which it makes first |
 | `make layout` | the drawn cells from their Magic scripts, into build/layout and build/int1 |
