@@ -337,7 +337,7 @@ says so and names the run that will cover it.
        microvolts.
      - minor
      - mod_dc prints the offset at zero input alone.
-     - make sim VIN=-0.25 on a clean clone (design notes, section 4.4)
+     - make sim VIN=-0.25 on a clean clone (design notes, section 4.5)
    * - F29
      - At ss_cold and -20 C int1 settles 0.9978 to 0.9969 of a step in p2,
        which costs the model 1.5 to 3 dB of SNDR there, and a 2048-sample
