@@ -145,18 +145,16 @@ def clocked_time_points(samples, extra, latch_high_in_p2=True):
     """
     half = PERIOD / 2
     base = np.arange(samples * 4 * 10) * (half / 10) + half / 20
-    added = [edge * half + 2e-9 + np.arange(count) * 1e-11
-             for sample in range(samples) for edge, count in enumerate(extra)
-             for edge in [edge + 4 * sample]]
+    added = [(4 * sample + edge) * half + 2e-9 + np.arange(count) * 1e-11
+             for sample in range(samples) for edge, count in enumerate(extra)]
     time = np.sort(np.concatenate([base, *added]))
     phase = (time % (2 * PERIOD)) / half
     clk = np.where(np.floor(phase) % 2 == 0, VDD, 0.0)
-    edge = np.floor(phase)
     if latch_high_in_p2:
         rise, fall = 1 + 14e-9 / half, 2 + 7e-9 / half
         latch = np.where((phase >= rise) & (phase < fall), VDD, 0.0)
     else:
-        latch = np.where(edge == 3, VDD, 0.0)
+        latch = np.where(np.floor(phase) == 3, VDD, 0.0)
     return time, clk, latch
 
 
