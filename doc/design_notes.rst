@@ -549,6 +549,47 @@ counted against the sign of x2 as in mod_dc.
   saved 12 points a sample (1.9%) with no change in CPU. The smaller margin
   was not worth it, and the 9 x 9 um load was kept.
 
+A second set of trials looked for a way to keep fine steps at the latch
+alone and let the rest of the modulator run at the default trtol of 7.
+The runs are the same 40-sample decks, and comparator_tran at 1 mV.
+
+- In a run at trtol = 7 that decided wrongly, the step that crossed the
+  latch edge was 1.26 ns long, and the StrongARM both discharged and
+  regenerated within it. With a probe that carried the decision, the latch
+  first decided right and then flipped 2 ns later, with its outputs ringing
+  from step to step. Both are the trapezoidal rule on a stiff positive
+  feedback loop stepped far beyond its time constant.
+- The probe was an ideal amplifier that copies the difference of the
+  latch's outputs and of its drains onto a 1 pF capacitor, so that the
+  truncation test sees the decision, which no single device charge
+  carries. At trtol = 3 the loop decided right at tt (436 points a sample),
+  but comparator_tran decided 1 mV wrongly at tt and ff_hot, and at
+  trtol = 7 the probe changed nothing (8 wrong).
+- Trapezoidal damping (xmu 0.1 and 0.3) and Gear at trtol = 7 left 4 to 10
+  wrong decisions.
+- Looser Newton tolerances (vntol 1e-5 and 1e-4) changed the iterations by
+  1%, and abstol = 1e-10 decided 1 mV wrongly at ff_hot.
+- A line of XSPICE buffers started by latch, meant to place a time point
+  every 50 or 100 ps for 2 to 4 ns after each latch edge, cost as much as
+  trtol = 1, because ngspice lowers trtol to 1 for the whole circuit once
+  an XSPICE device is present. This also explains part of the cost of the
+  XSPICE counter of the first benches. With that lowering overridden
+  (xtrtol = 7), the line starts only at the first time point past the
+  latch edge, after the step that carries the decision, and 1 mV was
+  decided wrongly at every corner.
+- A chain of lossless lines for the same purpose stopped the run, since
+  with steps longer than its delay the line sets a breakpoint behind the
+  current time.
+- 100 pF decoupling on vdd, vrefp, vrefn and vcm, or a 3 ns edge on the
+  bench clock, moved the points by under 0.5%.
+- With clockgen's fifteen outputs taken from pulse sources with 0.5 ns
+  edges at the times of a transistor run, a 24-sample run took 64 s of CPU
+  against 105 s side by side, with 20% fewer Newton iterations and 27% less
+  load time an iteration, while the points rose from 656 to 721 a sample.
+  This bounds what any clock generator can save at about 38% of a
+  modulator run. Most of it is the evaluation of clockgen's 82 MOS devices
+  and the roughly 30 points at each clk edge where its divider switches.
+
 2. Whole modulator
 ==================
 
@@ -758,7 +799,7 @@ Most fall at edges that no source marks: in a trial with clockgen's outputs
 taken from pulse sources, the rejections of a 40-sample run fell from
 11,400 to 4,800, while the points rose with the sources' own breakpoints.
 
-The following table gives the three attempts on the CPU of a modulator
+The following table gives the attempts on the CPU of a modulator
 run. Section 1.19 gives each failure.
 
 =======  ==========================================  ==========================================
@@ -774,6 +815,12 @@ Attempt  Change                                      Figure
 3        Clock edges: a 0.2 ns bench clock edge,     +2%, -1.9% at the same CPU, and -30% in
          the latch stage at 7.5 um, a 50 ns cap in   int1_offset with 0.6 uV of offset. None
          the int1 benches                            is kept.
+4        Fine steps at the latch alone: a            The loop decided right only at trtol 3
+         differential probe, trapezoidal damping,    with the probe, and comparator_tran
+         Newton tolerances, delay lines of XSPICE    decided 1 mV wrongly with every setting
+         buffers and of lossless lines, supply       above trtol 1. None is kept. Ideal clocks
+         decoupling, a 3 ns clock edge, and ideal    bound clockgen's share at 38% of the CPU.
+         clocks as a bound
 =======  ==========================================  ==========================================
 
 A modulator run therefore stays near 650 time points a sample, four times
@@ -834,6 +881,13 @@ of them beside other runs. It printed vout_v = -0.25043 and error_uv =
 The run misses the 30 minutes and the 200 core-minutes of the aim. At
 about 470 core-minutes without the load's share, a 2-core machine would
 take about four hours, so ci_time stays on signoff/pending.
+
+The landing CI run of the same commits on this machine passed CI's limit
+of 120 minutes and was stopped during rhoven's rows. The machine's speed
+varies by up to 1.7 times from one hour to the next: the same 24-sample
+mod_dc run took 175 s of CPU and, ten minutes later beside two others,
+105 s. A run measured at 98 minutes therefore has no margin against the
+limit, and only a cheaper modulator run gives one.
 
 5. Offset in mismatch
 =====================
