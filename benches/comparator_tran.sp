@@ -28,7 +28,7 @@ cqb qb 0 10f
 
 * Solver settings of the modulator benches, so that this bench shows that they resolve
 * 1 mV. With the default charge tolerance the latch decides 1 mV the wrong way.
-.options klu trtol=1 chgtol=3e-15
+.options klu trtol=1 chgtol=3e-15 bypass=1
 .tran 20n {tstop} 0 100n
 
 .control

@@ -39,7 +39,9 @@ cload dout 0 20f
 * The default charge tolerance (1e-14 C) lets the solver step over the regeneration of the
 * comparator's femtofarad nodes and decide wrongly on inputs of several mV, so it is cut
 * to 3e-15 C, and trtol to 1. KLU gives the same decisions as Sparse in less time.
-.options klu trtol=1 chgtol=3e-15
+* Device bypass skips the quiet clock logic for about 16% less CPU. It moves the first
+* integrator's offset by a few uV, so the int1 benches run without it.
+.options klu trtol=1 chgtol=3e-15 bypass=1
 .tran 20n {tstop} 0 100n
 
 .control

@@ -535,7 +535,13 @@ counted against the sign of x2 as in mod_dc.
   17% less CPU, but moved the nominal offset of int1_offset from 22.4 to
   29.2 uV at tt. A device whose terminal voltages change by less than the
   Newton tolerance keeps the charges and currents of its last evaluation,
-  an error that the offset rows resolve. It is not used.
+  an error that the offset rows of the int1 benches resolve, so those
+  benches run without it. The benches whose loop the comparator closes
+  (mod_dc, agree, int2_cm) now run with it, since their rows are far
+  coarser. In 40-sample runs at 0.3 V it cut the CPU by 18% at tt, 15% at
+  ss_cold and 16% at ff_hot beside five other runs, with the same time
+  points and no wrong decision, and comparator_tran decided 1 mV at every
+  corner with the same decision times to the picosecond.
 - A 250 ns step cap in place of 100 ns left one wrong decision, Gear
   integration took 855 points a sample against 623 at ff_hot, and
   itl4 = 30 and newtrunc changed nothing.
@@ -821,6 +827,10 @@ Attempt  Change                                      Figure
          buffers and of lossless lines, supply       above trtol 1. None is kept. Ideal clocks
          decoupling, a 3 ns clock edge, and ideal    bound clockgen's share at 38% of the CPU.
          clocks as a bound
+5        Device bypass in the benches whose loop     15 to 18% less CPU in 40-sample runs at
+         the comparator closes                       every corner, the same points, no wrong
+                                                     decision. Kept in mod_dc, agree and
+                                                     int2_cm.
 =======  ==========================================  ==========================================
 
 A modulator run therefore stays near 650 time points a sample, four times
