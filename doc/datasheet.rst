@@ -102,7 +102,7 @@ The limits are the specification's. Corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V,
 85 C, low resistors and capacitors). Rows with two temperatures run at -20
 and 85 C at each corner. Every figure comes from the clean-clone CI run of
-commit bb8d6f8, started on 20 December 2026 (CI), unless its row names
+commit 41a89ea, started on 21 December 2026 (CI), unless its row names
 another run, and each row names its netlist.
 
 The following table gives the binding rows.
@@ -117,7 +117,7 @@ The following table gives the binding rows.
      - Source
    * - Offset, zero input
      - within ±200 uV
-     - 3.1 uV tt, 30.5 uV ss_cold, 31.3 uV ff_hot
+     - 6.1 uV tt, 42.7 uV ss_cold, 42.7 uV ff_hot
      - mod_dc, extracted int1
    * - Offset in mismatch, 3 sigma about the mean
      - within ±200 uV
@@ -169,15 +169,15 @@ The following table gives the binding rows.
      - mod_dc, extracted int1
    * - DC error at ±0.4 and ±0.6 V, tt
      - within ±0.5 %FS
-     - -0.128 to 0.137 %FS
+     - -0.127 to 0.127 %FS
      - mod_dc, extracted int1
    * - DC error at ±0.4 V, every corner
      - within ±0.5 %FS
-     - -0.111 to 0.114 %FS
+     - -0.106 to 0.109 %FS
      - mod_dc, extracted int1
    * - Model against transistors at -0.4, 0 and +0.4 V, tt
      - within 0.1 %FS
-     - 0.019 %FS
+     - 0.023 %FS
      - agree, extracted int1 and model
    * - Decimator words that differ from the model, unknown output bits
      - 0 and 0
@@ -192,7 +192,7 @@ The following table gives the binding rows.
      - 0
      - decimator_flow, routed on sky130hd
 
-The offset at the corners (at most 31.3 uV) meets the ±50 uV stretch row.
+The offset at the corners (at most 42.7 uV) meets the ±50 uV stretch row.
 The 3-sigma offset in mismatch (140.1 uV) and the SNDR (80.0 dB at the worst
 corner, against 84 dB) do not meet theirs. The modulator's DC transfer has a
 gain of about 1.0017, because the drawn int1 moves about 0.23% more input
@@ -228,12 +228,12 @@ extracted int1, 388 samples, the last full sinc3 word).
 ==========  ===============  ===============
 Input (V)   Transistors (V)  Model (V)
 ==========  ===============  ===============
--0.4        -0.4007088       -0.4008636
-0           0.0000336        0
-+0.4        +0.4007469       +0.4008652
+-0.4        -0.4006783       -0.4008636
+0           0.0000244        0
++0.4        +0.4007118       +0.4008652
 ==========  ===============  ===============
 
-The largest difference is 0.019 %FS. On a -6 dBFS tone at 375 Hz over 2048
+The largest difference is 0.023 %FS. On a -6 dBFS tone at 375 Hz over 2048
 samples at tt, with a Hann window and the tone on bin 3 of eight in band,
 the transistors give an in-band SNDR of 82.15 dB and the noiseless model
 83.88 dB on the same input (make tone, commit b6c4c0e, extracted int1). With
@@ -372,7 +372,7 @@ offset_nominal         The nominal offset of the drawn int1 reads 23.7 and
 clockgen_devices       clockgen has 91 devices (82 MOS, 9 MIM) against
                        the 80 of its budget.
 held_state_one         chop_en can hold the chopper in state 0 only.
-ci_time                The CI run takes 98 minutes and 702 core-minutes
+ci_time                The CI run takes 113 minutes and 791 core-minutes
                        on 8 cores against the 30 minutes and 200
                        core-minutes that it aims at.
 agree_first            signoff starts the runs in the order of the rows,

@@ -541,7 +541,10 @@ counted against the sign of x2 as in mod_dc.
   coarser. In 40-sample runs at 0.3 V it cut the CPU by 18% at tt, 15% at
   ss_cold and 16% at ff_hot beside five other runs, with the same time
   points and no wrong decision, and comparator_tran decided 1 mV at every
-  corner with the same decision times to the picosecond.
+  corner with the same decision times to the picosecond. In the CI run it
+  lowered the DC gain by about 1.7e-4, so that the largest DC figure, at
+  tt and +0.6 V, moved by 0.0101 %FS, just past the 0.01 %FS that a
+  change to the runs may move (section 2).
 - A 250 ns step cap in place of 100 ns left one wrong decision, Gear
   integration took 855 points a sample against 623 at ff_hot, and
   itl4 = 30 and newtrunc changed nothing.
@@ -601,31 +604,35 @@ The runs are the same 40-sample decks, and comparator_tran at 1 mV.
 
 The whole modulator converts at every corner with the extracted int1. The
 figures below come from the mod_dc runs of the clean-clone CI run of commit
-bb8d6f8 (512 samples after a supply ramp, sinc3 word over samples 130 to
-511, solver settings of section 1.9), beside those of commit 2c6442a before
-the clock generator and the chopper ports changed.
+41a89ea (512 samples after a supply ramp, sinc3 word over samples 130 to
+511, solver settings of section 1.9 with device bypass), beside those of
+commit bb8d6f8 without device bypass.
 
 The following table gives the decimated DC error at each input and corner.
 
 =========  =========  ==============  =============  =============  =============
 Corner     vin (V)    vout (V)        error (%FS)    error (%FS),   power (uW)
-                                                     2c6442a
+                                                     bb8d6f8
 =========  =========  ==============  =============  =============  =============
-tt         -0.6       -0.601023       -0.1279        -0.1358        89.37
-tt         -0.4       -0.400681       -0.0852        -0.0913        89.38
-tt         0          0.0000031       0.0004         0.0013         89.38
-tt         +0.4       0.400729        0.0911         0.0969         89.38
-tt         +0.6       0.601094        0.1368         0.1407         89.37
-ss_cold    -0.4       -0.400891       -0.1114        -0.1131        81.02
-ss_cold    0          0.0000305       0.0038         0.0034         81.01
-ss_cold    +0.4       0.400909        0.1137         0.1169         81.01
-ff_hot     -0.4       -0.400805       -0.1006        -0.1008        101.69
-ff_hot     0          0.0000313       0.0039         0.0039         101.69
-ff_hot     +0.4       0.400868        0.1085         0.1121         101.69
+tt         -0.6       -0.601015       -0.1269        -0.1279        89.38
+tt         -0.4       -0.400662       -0.0828        -0.0852        89.38
+tt         0          0.0000061       0.0008         0.0004         89.38
+tt         +0.4       0.400694        0.0867         0.0911         89.38
+tt         +0.6       0.601013        0.1267         0.1368         89.37
+ss_cold    -0.4       -0.400851       -0.1064        -0.1114        81.03
+ss_cold    0          0.0000427       0.0053         0.0038         81.02
+ss_cold    +0.4       0.400873        0.1091         0.1137         81.02
+ff_hot     -0.4       -0.400739       -0.0923        -0.1006        101.69
+ff_hot     0          0.0000427       0.0053         0.0039         101.69
+ff_hot     +0.4       0.400817        0.1021         0.1085         101.68
 =========  =========  ==============  =============  =============  =============
 
-No run has a wrong decision or an unsettled dout. Every figure lies within
-0.008 %FS of the earlier run, the largest move being at tt and -0.6 V. The
+No run has a wrong decision or an unsettled dout. At ±0.4 and ±0.6 V every
+error is smaller in size than without device bypass, by 0.0010 to
+0.0101 %FS, the largest move being at tt and +0.6 V, just past the
+0.01 %FS that a change to the runs may move. At zero input the offset grew
+by 3 to 12 uV, one to four steps of the 3.05 uV word. The run of bb8d6f8 lay within 0.008 %FS of that of 2c6442a
+at every input. The
 error follows a gain of about 1.0017, which comes from the extracted int1,
 whose Cs charge exceeds its Cdac charge by about 0.23% (section 1.12).
 With schematic leaves the same bench read 0 uV at every corner at zero
@@ -829,7 +836,8 @@ Attempt  Change                                      Figure
          clocks as a bound
 5        Device bypass in the benches whose loop     15 to 18% less CPU in 40-sample runs at
          the comparator closes                       every corner, the same points, no wrong
-                                                     decision. Kept in mod_dc, agree and
+                                                     decision. DC figures moved by up to
+                                                     0.0101 %FS. Kept in mod_dc, agree and
                                                      int2_cm.
 =======  ==========================================  ==========================================
 
@@ -898,6 +906,49 @@ varies by up to 1.7 times from one hour to the next: the same 24-sample
 mod_dc run took 175 s of CPU and, ten minutes later beside two others,
 105 s. A run measured at 98 minutes therefore has no margin against the
 limit, and only a cheaper modulator run gives one.
+
+4.6 CI run with device bypass
+-----------------------------
+
+The clean-clone CI run of commit 41a89ea (empty HOME, .ci/run) took 6763 s
+on 8 cores (113 minutes) and 790.5 core-minutes of CPU. It exited 0 with
+SIGNOFF OPEN on rhoven (offset_nominal alone failing, on signoff/pending)
+and SIGNOFF PASS on ota1, int1_sc and int1. The machine ran about 1.35
+times slower than in the run of bb8d6f8: int1_offset, which runs without
+bypass, took 144 to 312 s a run against 111 to 221 s. That ate the 16% that
+bypass saves, and the run came within 7 minutes of CI's limit. The
+following table gives the time of each bench, from the time stamps of its
+files.
+
+=================  ======  ===============  ===========
+Bench              Runs    Each (s)         Sum (min)
+=================  ======  ===============  ===========
+mod_dc             11      2716 to 3129     539
+int1_offset        22      144 to 312       77
+agree              1       2410             40, on 3 cores
+int1_held          20      71 to 109        30
+int1_gain          20      62 to 96         26
+int2_cm            8       145 to 163       21
+model              6       119 to 149       13
+decimator_flow     1       510              9, on 2 cores
+int2_swing         6       7 to 71          4
+clockgen_tran      6       11 to 17         2
+int1_ac            6       1 to 7           under 1
+int2_ac            6       under 2          under 1
+comparator_tran    3       under 2          under 1
+bias_op            6       under 2          under 1
+decimator_bench    1       2                under 1
+=================  ======  ===============  ===========
+
+rhoven's rows took 6429 s and its planted faults 214 s. The three mod_dc
+runs at zero input started first and ended after 48 minutes. The other
+runs at tt and the first at ss_cold started after 20 minutes, once the
+int1 benches, int1_ac, int2_ac and the model had been started, and the
+last three mod_dc runs started at 48 minutes and ended at 100. agree
+started at 67 minutes, when the runs at tt ended, and ran for 40 minutes
+beside the last mod_dc runs and the project's benches. The run is bound by
+its CPU, since 791 core-minutes on 8 cores need 99 minutes however the runs
+are ordered, and only a cheaper modulator run shortens it.
 
 5. Offset in mismatch
 =====================
@@ -1080,6 +1131,6 @@ balance of the output tracks are on signoff/pending.
   ss_cold, because they come from short-channel PMOS devices.
 - The held-chopper bench holds state 0 only, because chop_en cannot hold
   state 1.
-- The CI run takes 98 minutes and 702 core-minutes on 8 cores against the
+- The CI run takes 113 minutes and 791 core-minutes on 8 cores against the
   30 minutes and 200 core-minutes that it aims at, because a modulator run
   keeps about 650 time points a sample (section 4).

@@ -31,8 +31,8 @@ extracted int1, and int1_ac simulates the extracted leaves.
 
 ## 2. Results
 
-Every figure below comes from the clean-clone CI run of commit bb8d6f8,
-started on 20 December 2026 (.ci/run, 5870 s on 8 cores and 701.5
+Every figure below comes from the clean-clone CI run of commit 41a89ea,
+started on 21 December 2026 (.ci/run, 6763 s on 8 cores and 790.5
 core-minutes of CPU). The int1, int1_offset, int1_gain, mod_dc and agree
 benches simulate the extracted int1, and int1_ac and the model's block runs
 the extracted ota1 and int1_sc. The datasheet, doc/datasheet.rst, gives the
@@ -42,7 +42,7 @@ The following table gives each row of the specification with its figure.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
-| offset | within ±200 uV | 3.1 uV tt, 30.5 uV ss_cold, 31.3 uV ff_hot | mod_dc, extracted int1 | met |
+| offset | within ±200 uV | 6.1 uV tt, 42.7 uV ss_cold, 42.7 uV ff_hot | mod_dc, extracted int1 | met |
 | offset_mismatch | 3 sigma within ±200 uV | 140.1 uV (mean 37.8 uV, sigma 34.1 uV, 20 samples at tt) | int1_offset, extracted int1 | met |
 | gain_error | 3 sigma within ±0.5% | 0.268% (mean 0.225%, 20 samples at tt) | int1_gain, extracted int1 | met |
 | ota1_gain | at least 60 dB | 71.9 to 73.8 dB | int1_ac, extracted leaves | met |
@@ -55,9 +55,9 @@ The following table gives each row of the specification with its figure.
 | noise | at most 20 uVrms at 85 C | 15.6 to 16.8 uV (estimate from .noise and kT/C) | model, extracted leaves | met |
 | sndr | at least 78 dB | 80.0 to 83.9 dB | model, extracted leaves | met |
 | power | at most 150 uW at tt | 89.4 uW | mod_dc, extracted int1 | met |
-| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.128 to 0.137 %FS | mod_dc, extracted int1 | met |
-| function | within ±0.5 %FS at ±0.4 V | -0.111 to 0.114 %FS | mod_dc, extracted int1 | met |
-| agreement | within 0.1 %FS | 0.019 %FS | agree, extracted int1 and model | met |
+| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.127 to 0.127 %FS | mod_dc, extracted int1 | met |
+| function | within ±0.5 %FS at ±0.4 V | -0.106 to 0.109 %FS | mod_dc, extracted int1 | met |
+| agreement | within 0.1 %FS | 0.023 %FS | agree, extracted int1 and model | met |
 | decimator_failures, decimator_reset | 0 | 0 and 0 | decimator_bench, RTL | met |
 | decimator_setup, decimator_hold | at least 0 ns | 900.0 ns and 0.096 ns | decimator_flow, sky130hd | met |
 | decimator_route | 0 | 0 | decimator_flow, sky130hd | met |
@@ -90,7 +90,7 @@ signoff/pending, and doc/design_notes.rst, section 4).
 The DC transfer has a gain of about 1.0017, from the 0.23% by which the
 extracted int1 moves more input charge than DAC charge a sample (design
 notes, section 1.12). The model takes that ratio from its own run of the
-int1_gain deck, and agrees with the transistors within 0.019 %FS.
+int1_gain deck, and agrees with the transistors within 0.023 %FS.
 
 The crossings of process, supply and temperature that the locked corners
 do not name are run outside CI by `make crossings`. Their results are in
