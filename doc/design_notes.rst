@@ -631,10 +631,10 @@ No run has a wrong decision or an unsettled dout. At ±0.4 and ±0.6 V every
 error is smaller in size than without device bypass, by 0.0010 to
 0.0101 %FS, the largest move being at tt and +0.6 V, just past the
 0.01 %FS that a change to the runs may move. At zero input the offset grew
-by 3 to 12 uV, one to four steps of the 3.05 uV word. The run of bb8d6f8 lay within 0.008 %FS of that of 2c6442a
-at every input. The
-error follows a gain of about 1.0017, which comes from the extracted int1,
-whose Cs charge exceeds its Cdac charge by about 0.23% (section 1.12).
+by 3 to 12 uV, one to four steps of the 3.05 uV word. The run of bb8d6f8
+lay within 0.008 %FS of that of 2c6442a at every input. The error follows a
+gain of about 1.0017, which comes from the extracted int1, whose Cs charge
+exceeds its Cdac charge by about 0.23% (section 1.12).
 With schematic leaves the same bench read 0 uV at every corner at zero
 input, because the loop settled into the 1010 limit cycle. Power includes
 the bench bias current times vdd.
