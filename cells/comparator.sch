@@ -151,3 +151,27 @@ C {lab_pin.sym} 840 1570 0 0 {name=l88 sel=true lab=qb}
 C {lab_pin.sym} 800 1540 0 1 {name=l89 sel=true lab=q}
 C {lab_pin.sym} 840 1510 0 0 {name=l90 sel=true lab=qb_up}
 C {lab_pin.sym} 840 1540 0 0 {name=l91 sel=true lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 0 0 0 {name=C1 model=cap_mim_m3_1 W=8.35 L=8.35 MF=1 spiceprefix=X}
+T {150 fF, out_p swing well above chgtol} 1300 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 140 0 0 {name=C2 model=cap_mim_m3_1 W=8.35 L=8.35 MF=1 spiceprefix=X}
+T {150 fF, out_n swing well above chgtol} 1300 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 280 0 0 {name=C3 model=cap_mim_m3_1 W=3.25 L=3.25 MF=1 spiceprefix=X}
+T {25 fF across, truncation test sees the decision} 1300 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 420 0 0 {name=C4 model=cap_mim_m3_1 W=3.25 L=3.25 MF=1 spiceprefix=X}
+T {25 fF across, plates swapped to match C3} 1300 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 560 0 0 {name=C5 model=cap_mim_m3_1 W=6.8 L=6.8 MF=1 spiceprefix=X}
+T {101 fF, drain discharge spans several steps} 1300 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 700 0 0 {name=C6 model=cap_mim_m3_1 W=6.8 L=6.8 MF=1 spiceprefix=X}
+T {101 fF, drain discharge spans several steps} 1300 680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1240 -30 0 0 {name=l92 sel=true lab=out_p}
+C {lab_pin.sym} 1240 30 0 0 {name=l93 sel=true lab=vss}
+C {lab_pin.sym} 1240 110 0 0 {name=l94 sel=true lab=out_n}
+C {lab_pin.sym} 1240 170 0 0 {name=l95 sel=true lab=vss}
+C {lab_pin.sym} 1240 250 0 0 {name=l96 sel=true lab=out_p}
+C {lab_pin.sym} 1240 310 0 0 {name=l97 sel=true lab=out_n}
+C {lab_pin.sym} 1240 390 0 0 {name=l98 sel=true lab=out_n}
+C {lab_pin.sym} 1240 450 0 0 {name=l99 sel=true lab=out_p}
+C {lab_pin.sym} 1240 530 0 0 {name=l100 sel=true lab=drain_p}
+C {lab_pin.sym} 1240 590 0 0 {name=l101 sel=true lab=vss}
+C {lab_pin.sym} 1240 670 0 0 {name=l102 sel=true lab=drain_n}
+C {lab_pin.sym} 1240 730 0 0 {name=l103 sel=true lab=vss}
