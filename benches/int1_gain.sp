@@ -67,6 +67,8 @@ vinn vinn_src 0 pwl(0 0 {ramp} 0.9 {start + 8*cycle - period} 0.9 {start + 8*cyc
 + {start + 16*cycle - period} 0.5 {start + 16*cycle - period + 1n} 1.3 {start + 24*cycle - period} 1.3 {start + 24*cycle - period + 1n} 0.9)
 rinn vinn_src vinn 1k
 
+* The step cap stays at 20 ns, as in int1_offset. At 100 ns one step passed a whole clk edge,
+* so that the divider skipped a state.
 .options klu
 .tran 20n {tstop} 0 20n
 

@@ -8,7 +8,10 @@
 
 .param flip=0
 .param ramp=10u period='1/512k'
-.param tstop='ramp + 4*period + 2*period*(4 + 16 + 2)'
+* The run holds no settling samples and a window of 8, the shortest that the balanced fit
+* takes (HELD_WINDOW in int1_post.py). A run of 4 settling and 16 window samples reads the same
+* sigma to within 0.02%.
+.param tstop='ramp + 4*period + 2*period*(8 + 2)'
 
 * supply, references and bias
 vsupply vdd_src 0 pwl(0 0 {ramp} {vdd})
@@ -55,6 +58,8 @@ vbitb bitb_src 0 pwl(0 0 {start} 0 {start + 1n} {vdd*flip} {start + cycle} {vdd*
 + r={start + cycle + 1n}
 rbitb bitb_src bitb 1k
 
+* The step cap stays at 20 ns. Caps of 30 to 50 ns moved single mismatch offsets by up to 2 uV,
+* and at 100 ns one step passed a whole clk edge, so that the divider skipped a state.
 .options klu
 .tran 20n {tstop} 0 20n
 

@@ -55,6 +55,8 @@ vbitb bitb_src 0 pwl(0 0 {start} 0 {start + 1n} {vdd*flip} {start + cycle} {vdd*
 + r={start + cycle + 1n}
 rbitb bitb_src bitb 1k
 
+* The step cap stays at 20 ns. Caps of 30 to 50 ns moved single mismatch offsets by up to 2 uV,
+* and at 100 ns one step passed a whole clk edge, so that the divider skipped a state.
 .options klu
 .tran 20n {tstop} 0 20n
 

@@ -14,7 +14,7 @@ from model import measure  # noqa: E402
 
 WINDOW = 64
 MEAN_LIMIT = 10e-3
-HELD_WINDOW = 16
+HELD_WINDOW = 8
 HELD_RESIDUAL_LIMIT = 50e-6
 HELD_SWING_LIMIT = 0.3
 # x1 is read just before p1 opens, so that the next phase's charge is not in it
