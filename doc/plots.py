@@ -78,7 +78,7 @@ def spectrum(folders):
 
 
 def transfer(folders):
-    logs = find(folders, "mod_dc/tt_vin_*/post.log")
+    logs = find(folders, "mod_dc/tt_vin_*/command.log")
     points = sorted((figure(log, "vout_v"), figure(log, "error_pct_fs"),
                      float(log.parent.name.split("_")[-1])) for log in logs)
     vin = np.array([point[2] for point in points])

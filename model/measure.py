@@ -142,9 +142,12 @@ def time_points(time, clk, latch, vdd, start):
 
     Each point counts for the last edge of clk whose 50% crossing lies no more
     than 1 ns after it, so the points on an edge's own ramp count with it.
-    latch is high from the middle of p1 until after p2 has started, which
-    tells the rising edge that starts p2 from the one that starts p1. The
-    window runs from the first start of p1 after start to the last one.
+    latch rises in the middle of p1, so a rising edge of clk that follows a
+    rise of latch within one clock period starts p2, and one that follows none
+    starts p1. Coarse steps can blur where latch crosses at the edge itself,
+    since latch falls a few ns after p2 starts, but never which edge it rose
+    before. The window runs from the first start of p1 after start to the
+    last one.
     """
     rises = crossings(time, clk, THRESHOLD * vdd, rising=True)
     falls = crossings(time, clk, THRESHOLD * vdd, rising=False)
@@ -152,7 +155,12 @@ def time_points(time, clk, latch, vdd, start):
     falls = falls[falls > start]
     if rises.size < 3 or falls.size < 2:
         raise BadWaveform("too few clock edges for a sample")
-    starts_p2 = np.interp(rises, time, latch) > THRESHOLD * vdd
+    latch_rises = crossings(time, latch, THRESHOLD * vdd, rising=True)
+    period = np.median(np.diff(rises))
+    before = np.searchsorted(latch_rises, rises) - np.searchsorted(latch_rises, rises - period)
+    if np.any(before > 1):
+        raise BadWaveform("latch rises more than once in a clock period")
+    starts_p2 = before == 1
     p1_starts = rises[~starts_p2]
     if p1_starts.size < 2 or np.any(starts_p2[1:] == starts_p2[:-1]):
         raise BadWaveform("p1 and p2 do not alternate on the rising edges of clk")

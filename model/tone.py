@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import agree, bench, blocks, loop, measure
+from model import bench, blocks, loop, measure, mod_dc
 
 SAMPLES = 2048
 TONE_BIN = 3
@@ -51,16 +51,16 @@ def shifted(phase):
 
 
 def write_run(folder, header, netlist):
-    agree.write_run(folder, 0.0, header, netlist)
+    mod_dc.write_run(folder, 0.0, header, netlist)
     deck = (folder / "mod.sp").read_text()
     count = SAMPLES + START
-    deck = agree.substitute(deck, r"^\.param samples=.*$", f".param samples={count}")
+    deck = mod_dc.substitute(deck, r"^\.param samples=.*$", f".param samples={count}")
 
     # sine from the first sample on, riding on the ramped common mode
     for side, sign in (("p", "+"), ("n", "-")):
         line = (f"bin{side} vin{side}_src 0 v = 0.9*min(time/{{ramp}}, 1) "
                 f"{sign} {TONE_V / 2}*sin(2*pi*{TONE_HZ}*max(time - {{ramp + 2*period}}, 0))")
-        deck = agree.substitute(deck, rf"^vin{side} vin{side}_src 0 pwl.*$", line)
+        deck = mod_dc.substitute(deck, rf"^vin{side} vin{side}_src 0 pwl.*$", line)
     (folder / "mod.sp").write_text(deck)
 
 
@@ -73,9 +73,9 @@ def main():
 
     run = folder / "mod_tone"
     write_run(run, header, netlist)
-    params, model = agree.model_beside({run: agree.start(run)}, folder, header, netlist, temp_c)
+    params, model = mod_dc.model_beside({run: mod_dc.start(run)}, folder, header, netlist, temp_c)
 
-    bits, wrong = agree.decisions(run, vdd, SAMPLES)
+    bits, wrong = mod_dc.decisions(run, vdd, SAMPLES)
 
     bench.save(params, temp_c, folder / "params.json")
     u = loop.tone(TONE_V, TONE_HZ, START + SAMPLES)
@@ -98,6 +98,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (agree.RunFailed, blocks.BlockFailed, loop.BadParameters, loop.MissingBlock,
+    except (mod_dc.RunFailed, blocks.BlockFailed, loop.BadParameters, loop.MissingBlock,
             measure.BadWaveform, ValueError, OSError) as error:
         sys.exit(f"Error: {error}")

@@ -136,12 +136,12 @@ def test_offset_of_a_stream_one_code_above_mid_scale():
 # Time points of a sample
 # ------------------------------------------------------------------------------
 
-def clocked_time_points(samples, extra, latch_high_in_p2=True):
+def clocked_time_points(samples, extra, latch="mid_p1"):
     """Ten points a clock half-period, and extra[k] more 2 ns after edge k of each sample.
 
     The edges of a sample are p1 start, mid p1, p2 start and mid p2. latch is
-    high from 14 ns after mid p1 to 7 ns after p2 starts, or in p2 alone when
-    latch_high_in_p2 is False, which makes latch mark the wrong rising edge.
+    high from 14 ns after mid p1 to 7 ns after p2 starts ("mid_p1"), stays low
+    ("low"), or rises at every clock edge ("every_edge").
     """
     half = PERIOD / 2
     base = np.arange(samples * 4 * 10) * (half / 10) + half / 20
@@ -150,12 +150,14 @@ def clocked_time_points(samples, extra, latch_high_in_p2=True):
     time = np.sort(np.concatenate([base, *added]))
     phase = (time % (2 * PERIOD)) / half
     clk = np.where(np.floor(phase) % 2 == 0, VDD, 0.0)
-    if latch_high_in_p2:
+    if latch == "mid_p1":
         rise, fall = 1 + 14e-9 / half, 2 + 7e-9 / half
-        latch = np.where((phase >= rise) & (phase < fall), VDD, 0.0)
+        level = np.where((phase >= rise) & (phase < fall), VDD, 0.0)
+    elif latch == "low":
+        level = np.zeros_like(time)
     else:
-        latch = np.where(np.floor(phase) == 3, VDD, 0.0)
-    return time, clk, latch
+        level = np.where((phase % 1) < 0.5, VDD, 0.0)
+    return time, clk, level
 
 
 def test_points_fall_to_the_edge_before_them():
@@ -175,10 +177,20 @@ def test_unequal_edges_keep_their_places_in_both_orders():
     assert [figures[name] for name in measure.EDGES] == pytest.approx([12, 41, 33, 17])
 
 
-def test_latch_tells_the_edge_that_starts_p2():
-    time, clk, latch = clocked_time_points(6, [7, 23, 31, 2], latch_high_in_p2=False)
-    with pytest.raises(measure.BadWaveform):
-        measure.time_points(time, clk, latch, VDD, start=0.0)
+def test_coarse_steps_about_the_p2_edge_still_tell_it():
+    # With no points near the edges, latch reads exactly half way at the clk
+    # crossing that starts p2, since it falls 7 ns after it.
+    time, clk, latch = clocked_time_points(6, [0, 0, 0, 0])
+    figures = measure.time_points(time, clk, latch, VDD, start=0.0)
+    assert figures["samples"] == 4
+    assert [figures[name] for name in measure.EDGES] == pytest.approx([10, 10, 10, 10])
+
+
+def test_latch_that_marks_no_edge_or_every_edge_fails():
+    for latch in ("low", "every_edge"):
+        time, clk, level = clocked_time_points(6, [7, 23, 31, 2], latch=latch)
+        with pytest.raises(measure.BadWaveform):
+            measure.time_points(time, clk, level, VDD, start=0.0)
 
 
 def test_time_points_of_a_run_without_clock_fail():

@@ -1,45 +1,34 @@
 # ==============================================================================
-# test_agree.py                known-answer cases of the agreement figure
+# test_mod_dc.py               known-answer cases of the modulator run
 # ==============================================================================
 
 import numpy as np
 import pytest
 
-from model import agree, loop
+from model import loop, mod_dc
 
 
-def test_largest_difference_in_percent_of_full_scale():
-    # 0.8 mV off at +0.4 V is 0.1 %FS
-    assert agree.largest_difference([-0.4, 0.0, 0.4], [-0.4002, 0.0, 0.4008]) == pytest.approx(0.1)
-
-
-def test_largest_difference_is_found_in_either_order():
-    small, large = [0.0, 0.4], [0.0001, 0.3996]
-    assert agree.largest_difference(small, large) == pytest.approx(0.05)
-    assert agree.largest_difference(small[::-1], large[::-1]) == pytest.approx(0.05)
+def test_agreement_in_percent_of_full_scale():
+    # 0.8 mV off at +0.4 V is 0.1 %FS, and 0.4 mV is half of it
+    assert mod_dc.agreement_pct_fs(0.4, 0.4008) == pytest.approx(0.1)
+    assert mod_dc.agreement_pct_fs(-0.4, -0.4004) == pytest.approx(0.05)
 
 
 def test_sign_of_the_difference_does_not_count():
-    assert agree.largest_difference([0.4], [0.4008]) == agree.largest_difference([0.4008], [0.4])
+    assert mod_dc.agreement_pct_fs(0.4, 0.4008) == pytest.approx(mod_dc.agreement_pct_fs(0.4008, 0.4))
 
 
-def test_missing_or_garbled_outputs_fail():
+def test_garbled_outputs_fail():
     with pytest.raises(ValueError):
-        agree.largest_difference([0.0, 0.4], [0.0])
+        mod_dc.agreement_pct_fs(np.nan, 0.4)
     with pytest.raises(ValueError):
-        agree.largest_difference([0.0, np.nan], [0.0, 0.4])
-    with pytest.raises(ValueError):
-        agree.largest_difference([], [])
+        mod_dc.agreement_pct_fs(0.4, np.inf)
 
 
 def test_model_output_of_the_ideal_loop_reads_its_input():
     model = loop.ideal_loop()
-    assert agree.model_output(model, 0.4) == pytest.approx(0.4, abs=2e-3)
-    assert agree.model_output(model, -0.4) == pytest.approx(-0.4, abs=2e-3)
-
-
-def test_labels_name_the_sign():
-    assert [agree.label(vin) for vin in agree.INPUTS] == ["n0p4", "zero", "p0p4"]
+    assert mod_dc.model_output(model, 0.4) == pytest.approx(0.4, abs=2e-3)
+    assert mod_dc.model_output(model, -0.4) == pytest.approx(-0.4, abs=2e-3)
 
 
 def test_hann_sndr_of_the_ideal_loop_on_the_tone_bin():
@@ -74,11 +63,28 @@ def test_model_is_built_beside_runs_and_a_failed_run_fails(tmp_path, monkeypatch
         folder.mkdir()
         log = open(folder / "ngspice.log", "w")
         runs[folder] = (subprocess.Popen([command], stdout=log), log)
-    with pytest.raises(agree.RunFailed, match="in bad"):
-        agree.model_beside(runs, tmp_path, "header", "netlist", 27.0)
+    with pytest.raises(mod_dc.RunFailed, match="in bad"):
+        mod_dc.model_beside(runs, tmp_path, "header", "netlist", 27.0)
     assert all(log.closed for _, log in runs.values())
 
     good = {tmp_path / "good": runs[tmp_path / "good"]}
     good[tmp_path / "good"] = (subprocess.Popen(["true"]), open(tmp_path / "good" / "ngspice.log", "w"))
-    params, model = agree.model_beside(good, tmp_path, "header", "netlist", 27.0)
+    params, model = mod_dc.model_beside(good, tmp_path, "header", "netlist", 27.0)
     assert params == {"made": True} and model == ("model", {"made": True}, 27.0)
+
+
+def test_a_failed_run_fails_away_from_the_model_corner(tmp_path):
+    import subprocess
+    log = open(tmp_path / "ngspice.log", "w")
+    with pytest.raises(mod_dc.RunFailed):
+        mod_dc.finish({tmp_path: (subprocess.Popen(["false"], stdout=log), log)})
+    assert log.closed
+
+
+def test_figures_of_a_missing_or_garbled_run_fail(tmp_path):
+    from model import measure
+    with pytest.raises(measure.BadWaveform):
+        mod_dc.transistor_figures(tmp_path, 1.8, 0.0)
+    (tmp_path / "mod_dc.txt").write_text("0 1 0 1\n1e-9 1 1e-9 x\n")
+    with pytest.raises(measure.BadWaveform):
+        mod_dc.transistor_figures(tmp_path, 1.8, 0.0)
