@@ -27,8 +27,8 @@ cq  q  0 10f
 cqb qb 0 10f
 
 * Solver settings of the modulator benches, so that this bench shows that they resolve
-* 1 mV. With the default charge tolerance the latch decides 1 mV the wrong way.
-.options klu trtol=1 chgtol=3e-15 bypass=1
+* 1 mV. At these settings the decision time reads up to 30% below a run with 50 ps steps.
+.options klu trtol=3
 .tran 20n {tstop} 0 100n
 
 .control

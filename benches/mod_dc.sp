@@ -36,12 +36,10 @@ rchop chop_src chop_en 1k
 xmod vdd 0 vinp vinn vrefp vrefn vcm ibias clk chop_en dout modulator
 cload dout 0 20f
 
-* The default charge tolerance (1e-14 C) lets the solver step over the regeneration of the
-* comparator's femtofarad nodes and decide wrongly on inputs of several mV, so it is cut
-* to 3e-15 C, and trtol to 1. KLU gives the same decisions as Sparse in less time.
-* Device bypass skips the quiet clock logic for about 16% less CPU. It moves the first
-* integrator's offset by a few uV, so the int1 benches run without it.
-.options klu trtol=1 chgtol=3e-15 bypass=1
+* The comparator's loads let the solver resolve its decisions at the default charge
+* tolerance. trtol = 3 is the loosest setting that kept the DC errors and the offset of the
+* +-0.4 V pair where trtol = 1 put them. Device bypass stays off, since it moved the DC gain.
+.options klu trtol=3
 .tran 20n {tstop} 0 100n
 
 .control
