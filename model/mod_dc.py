@@ -75,18 +75,22 @@ def start(run):
     return subprocess.Popen(["ngspice", "-b", "mod.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT), log
 
 
-def finish(runs):
-    """Waits for every run and fails if any of them failed."""
-    wait(runs)
+def wait(runs):
+    for process, log in runs.values():
+        process.wait()
+        log.close()
+
+
+def check(runs):
     for run, (process, _) in runs.items():
         if process.returncode != 0:
             raise RunFailed(f"ngspice exited {process.returncode} in {run.name}")
 
 
-def wait(runs):
-    for process, log in runs.values():
-        process.wait()
-        log.close()
+def finish(runs):
+    """Waits for every run and fails if any of them failed."""
+    wait(runs)
+    check(runs)
 
 
 def model_beside(runs, folder, header, netlist, temp_c):
@@ -100,7 +104,7 @@ def model_beside(runs, folder, header, netlist, temp_c):
         model = loop.from_blocks(params, temp_c)
     finally:
         wait(runs)
-    finish(runs)
+    check(runs)
     return params, model
 
 
