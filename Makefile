@@ -121,7 +121,7 @@ flow: venv
 
 # signoff/sim/mod_dc.toml holds no rows, so that any input within the range can be run
 sim: venv cells layout
-	@echo "mod_dc at tt, vin = $(VIN) V: supply ramp and 512 samples, 30 to 55 minutes on one core"
+	@echo "mod_dc at tt, vin = $(VIN) V: supply ramp and 512 samples, about 16 minutes on an idle machine"
 	@echo "deck and log in build/sim/spec/mod_dc/, figures at the end"
 	signoff sim signoff/sim/mod_dc.toml mod_dc --corner tt --at vin=$(VIN) --out build/sim -j 1
 

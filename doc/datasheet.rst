@@ -34,6 +34,13 @@ extracted. The second integrator, the StrongARM comparator, the DAC drive,
 the bias and the clock generator are xschem schematics, simulated with
 junction areas and estimated wire loads.
 
+The comparator's regenerating nodes carry 150 fF of MIM to vss and 50 fF
+across each other, and its input-pair drains 101 fF each. A 1 mV decision
+takes 10.7 to 30.9 ns (comparator_tran, CI), well inside the 0.9 us before
+p2, and the loads cut the kickback onto x2 by a factor of four to eight.
+They also let the simulator resolve each decision at trtol = 3 without a
+tightened charge tolerance.
+
 2. Block diagram
 ================
 
@@ -102,7 +109,7 @@ The limits are the specification's. Corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V,
 85 C, low resistors and capacitors). Rows with two temperatures run at -20
 and 85 C at each corner. Every figure comes from the clean-clone CI run of
-commit 41a89ea, started on 21 December 2026 (CI), unless its row names
+commit b9a0a65, started on 21 December 2026 (CI), unless its row names
 another run, and each row names its netlist.
 
 The following table gives the binding rows.
@@ -117,7 +124,7 @@ The following table gives the binding rows.
      - Source
    * - Offset, zero input
      - within ±200 uV
-     - 6.1 uV tt, 42.7 uV ss_cold, 42.7 uV ff_hot
+     - 36.6 uV tt, 36.6 uV ss_cold, 37.4 uV ff_hot
      - mod_dc, extracted int1
    * - Offset in mismatch, 3 sigma about the mean
      - within ±200 uV
@@ -165,20 +172,20 @@ The following table gives the binding rows.
      - model, block runs of the extracted ota1 and int1_sc
    * - Power at tt, clock generator and bias current included
      - at most 150 uW
-     - 89.4 uW
+     - 89.7 uW
      - mod_dc, extracted int1
    * - DC error at ±0.4 and ±0.6 V, tt
      - within ±0.5 %FS
-     - -0.127 to 0.127 %FS
+     - -0.125 to 0.141 %FS
      - mod_dc, extracted int1
    * - DC error at ±0.4 V, every corner
      - within ±0.5 %FS
-     - -0.106 to 0.109 %FS
+     - -0.111 to 0.114 %FS
      - mod_dc, extracted int1
    * - Model against transistors at -0.4, 0 and +0.4 V, tt
      - within 0.1 %FS
-     - 0.023 %FS
-     - agree, extracted int1 and model
+     - 0.0235 %FS
+     - mod_dc at tt, extracted int1 and model
    * - Decimator words that differ from the model, unknown output bits
      - 0 and 0
      - 0 and 0
@@ -192,11 +199,25 @@ The following table gives the binding rows.
      - 0
      - decimator_flow, routed on sky130hd
 
-The offset at the corners (at most 42.7 uV) meets the ±50 uV stretch row.
+The offset at the corners (at most 37.4 uV) meets the ±50 uV stretch row.
 The 3-sigma offset in mismatch (140.1 uV) and the SNDR (80.0 dB at the worst
 corner, against 84 dB) do not meet theirs. The modulator's DC transfer has a
 gain of about 1.0017, because the drawn int1 moves about 0.23% more input
 charge than DAC charge a sample.
+
+The zero-input offset is one sinc3 word of the loop's idle pattern (0011
+with slips), which moves from one word to the next. The following table
+gives the last full word of each zero-input run beside the word before it,
+and the loop's offset from the ±0.4 V runs, half the sum of their errors,
+which the idle pattern does not reach (CI, extracted int1).
+
+=========  ===============  ===============  ===============
+Corner     Last word        Word before      From ±0.4 V
+=========  ===============  ===============  ===============
+tt         36.6 uV          -15.3 uV         16.8 uV
+ss_cold    36.6 uV          3.1 uV           11.8 uV
+ff_hot     37.4 uV          51.9 uV          32.8 uV
+=========  ===============  ===============  ===============
 
 4.1 Chopped and unchopped offset
 --------------------------------
@@ -209,7 +230,7 @@ extracted int1, tt).
 ===================  ============  ============
 Chopper              Mean          Sigma
 ===================  ============  ============
-held in state 0      -1689.1 uV    6213.5 uV
+held in state 0      -1690.2 uV    6212.3 uV
 chopping             37.8 uV       34.1 uV
 ===================  ============  ============
 
@@ -221,24 +242,30 @@ which the chopper does not touch.
 -----------------------------
 
 The model takes every parameter from block runs at its own corner (design
-notes, section 1.15), and agree runs the whole modulator on transistors
-beside it. The following table gives the decimated outputs at tt (CI,
-extracted int1, 388 samples, the last full sinc3 word).
+notes, section 1.15). Each mod_dc run at tt makes those block runs beside
+the transistor run and runs the model, without noise, at the same input for
+the same 512 samples. The following table gives the decimated outputs at tt
+(CI, extracted int1, the last full sinc3 word).
 
-==========  ===============  ===============
-Input (V)   Transistors (V)  Model (V)
-==========  ===============  ===============
--0.4        -0.4006783       -0.4008636
-0           0.0000244        0
-+0.4        +0.4007118       +0.4008652
-==========  ===============  ===============
+==========  ===============  ===============  ===============
+Input (V)   Transistors (V)  Model (V)        Difference
+                                              (%FS)
+==========  ===============  ===============  ===============
+-0.6        -0.6009987       -0.6013214       0.0403
+-0.4        -0.4006966       -0.4008842       0.0235
+0           0.0000366        0                0.0046
++0.4        +0.4007301       +0.4008842       0.0193
++0.6        +0.6011269       +0.6012665       0.0175
+==========  ===============  ===============  ===============
 
-The largest difference is 0.023 %FS. On a -6 dBFS tone at 375 Hz over 2048
-samples at tt, with a Hann window and the tone on bin 3 of eight in band,
-the transistors give an in-band SNDR of 82.15 dB and the noiseless model
-83.88 dB on the same input (make tone, commit b6c4c0e, extracted int1). With
-four noise bins each record is one draw of the quantization noise, and the
-model reads 77.5 to 89.3 dB over 16 starting phases of the same tone.
+The agreement row holds -0.4, 0 and +0.4 V, where the largest difference is
+0.0235 %FS. On a -6 dBFS tone at 375 Hz over 2048 samples at tt, with a
+Hann window and the tone on bin 3 of eight in band, the transistors give an
+in-band SNDR of 82.15 dB and the noiseless model 83.88 dB on the same input
+(make tone, commit b6c4c0e, extracted int1, before the comparator's loads
+and the present solver settings). With four noise bins each record is one
+draw of the quantization noise, and the model reads 77.5 to 89.3 dB over 16
+starting phases of the same tone.
 
 5. Error budget
 ===============
@@ -348,7 +375,7 @@ int1       93,328 um2   overshoot after the chop, 3.6 to 4.0%
 =========  ===========  ===========================================
 
 The sinc3 decimator is 874 placed cells of sky130hd (163 flip-flops) on a
-148 um square die, routed by the stock OpenROAD flow in 466 s (CI).
+148 um square die, routed by the stock OpenROAD flow in 204 s (CI).
 
 8. State of sign-off
 ====================
@@ -372,9 +399,7 @@ offset_nominal         The nominal offset of the drawn int1 reads 23.7 and
 clockgen_devices       clockgen has 91 devices (82 MOS, 9 MIM) against
                        the 80 of its budget.
 held_state_one         chop_en can hold the chopper in state 0 only.
-ci_time                The CI run takes 113 minutes and 791 core-minutes
+ci_time                The CI run takes 31 minutes and 218 core-minutes
                        on 8 cores against the 30 minutes and 200
                        core-minutes that it aims at.
-agree_first            signoff starts the runs in the order of the rows,
-                       so agree cannot start before the mod_dc runs.
 =====================  ====================================================

@@ -182,7 +182,8 @@ a trial. mod_dc counts the decisions whose bit disagrees with the sign of
 x2 as latch rises, outside a band of 1 mV, as wrong_decisions, which the
 project rows wrong_decisions and wrong_decisions_tt hold to zero. int2_cm,
 the other bench whose loop the comparator closes, counts them the same way
-(row int2_wrong_decisions).
+(row int2_wrong_decisions). These settings were later replaced by loads on
+the comparator and trtol = 3 (sections 1.20 and 1.21).
 
 The following table gives the settings tried. The loop trials are 48
 samples at 0.3 V input at tt, and the comparator trials are comparator_tran
@@ -599,14 +600,205 @@ The runs are the same 40-sample decks, and comparator_tran at 1 mV.
   modulator run. Most of it is the evaluation of clockgen's 82 MOS devices
   and the roughly 30 points at each clk edge where its divider switches.
 
+1.20 Comparator at the solver's own tolerance
+---------------------------------------------
+
+The regenerating nodes and input-pair drains of the StrongARM held a few
+femtofarads, so their charge never reached ngspice's default chgtol and
+the truncation test did not act on them (section 1.9). They now carry kit
+MIM capacitors, and every loop bench runs without the tight tolerances.
+
+The first attempt followed a trial with ideal capacitors, 250 fF from
+each of out_p and out_n to vss and 100 fF from each drain. With the kit's
+capacitors comparator_tran decided 1 mV right at trtol = 3 at every
+locked corner and crossing, but at ngspice's defaults it decided wrongly
+at ff_hot (five of six decisions), at ff with high passives at 0.8 times
+the values, and at tt at 1.25 times. In the failing run at ff_hot the
+steps fell to about 1.5 ns while the drains discharged, and grew to 4 ns
+just as the latch regenerated. The truncation test weighs each capacitor's
+charge against its own level, which is set by the common mode of about
+1.8 V, while the decision rests on a difference of a few millivolts. A
+trapezoidal step of about twice the regeneration time constant turned
+out_p - out_n from -18.6 mV to +116 mV in one step. More capacitance to
+vss only moves the step at which this happens, which is why the ideal
+trial failed on both sides of 250 fF.
+
+A capacitor across out_p and out_n carries the charge of the difference
+itself, so the truncation test limits the step on the decision. 50 fF
+across the outputs beside the 250 fF to vss decided right at every corner
+at both settings, but took 54.3 ns at ss_cold at 1.25 times. The design
+keeps 150 fF from each output to vss, 50 fF across them as two 25 fF
+units with opposite plates (so that each output sees one top and one
+bottom plate), and 101 fF from each drain to vss. The table gives how
+many of the three locked corners and nine crossings (sf and fs at 1.62 V
+at both ends, ss and ff with the opposite passives, ff at 1.62 V at both
+ends and ss_cold at 85 C) decided 1 mV right, with all six capacitors at
+0.8, 1 and 1.25 times their size, and the longest decision time in a run
+with a 50 ps step cap (comparator_tran, schematic).
+
+========================  ============  ============  ============
+Setting                   0.8 times     1 times       1.25 times
+========================  ============  ============  ============
+trtol 3                   12 of 12      12 of 12      12 of 12
+trtol 4                   12 of 12      12 of 12      12 of 12
+trtol 5                   12 of 12      12 of 12      12 of 12
+defaults (trtol 7)        12 of 12      12 of 12      12 of 12
+trtol 1, chgtol 3e-15     --            12 of 12      --
+longest time, 50 ps cap   29.5 ns       36.3 ns       44.5 ns
+========================  ============  ============  ============
+
+At the loose settings the bench reads decision times up to about 30%
+below the 50 ps reference, so the reference gives the true time, which
+stays within the 50 ns budget at 1.25 times. The MIM units of these sizes
+spread by -23% to +10% over the kit's capacitor corners, more than the
+-11% to +12% of the 15 um units, since their edge term weighs more.
+
+The loading slows the decision and lowers the kickback. The table gives
+both at 1 mV in the comparator_tran arrangement (1 kOhm and 0.5 pF at each
+input, 50 ps step cap).
+
+=================  ==============  ==============  ==============  ==============
+Corner             Kick, present   Kick, loaded    Decision,       Decision,
+                   (mV diff.)      (mV diff.)      present (ns)    loaded (ns)
+=================  ==============  ==============  ==============  ==============
+ss_cold, -20 C     0.788           0.097           1.8             36.3
+tt                 1.157           0.171           1.1             18.5
+ff_hot, 85 C       1.282           0.287           0.9             14.5
+=================  ==============  ==============  ==============  ==============
+
+The common-mode dip at the inputs falls from 2.6 to 2.2 mV at ss_cold and
+from 3.4 to 2.9 mV at ff_hot. The 551 fF added switch once a sample, about
+0.5 uW at 1.8 V by C vdd^2 fs (an estimate, not a run). The MIM mismatch of
+the loads adds comparator offset, which is not simulated, and which the
+in-band gain of int1 divides.
+
+1.21 Loop solver settings
+-------------------------
+
+With the loaded comparator, mod_dc, int2_cm and comparator_tran run at the
+loosest settings that decide every sample right and leave the DC figures
+where the tight settings put them. Each setting was first tried in
+40-sample mod_dc runs at 0.3 V at each corner (extracted int1, 36
+decisions counted), with the time points a sample at each clock edge. The
+runs were made side by side with up to 15 others on 8 cores, so their CPU
+is not compared. Every setting runs with KLU and without device bypass,
+and the first row holds the comparator without its loads.
+
+=====================  ========  =======  =======  =======  =======  =======  ======
+Setting                Corner    p1       mid p1   p2       mid p2   Total    Wrong
+                                 start             start
+=====================  ========  =======  =======  =======  =======  =======  ======
+trtol 3, no loads      tt        93.7     84.9     110.0    34.5     323.1    1
+trtol 3                tt        93.6     94.4     112.7    34.5     335.3    0
+trtol 3                ss_cold   94.6     92.8     109.9    35.0     332.3    0
+trtol 3                ff_hot    88.8     91.4     108.8    35.5     324.5    0
+trtol 4                tt        81.4     84.0     98.8     31.5     295.8    0
+trtol 4                ss_cold   81.6     82.7     97.1     31.6     293.1    0
+trtol 4                ff_hot    76.4     81.1     96.4     32.0     285.9    0
+trtol 5                tt        71.8     77.2     89.9     30.0     268.9    0
+trtol 5                ss_cold   74.2     76.3     87.9     33.9     272.3    0
+trtol 5                ff_hot    72.1     75.7     87.3     30.1     265.1    0
+defaults (trtol 7)     ss_cold   60.1     67.5     73.4     29.0     230.1    0
+defaults (trtol 7)     tt        --       --       --       --       --       --
+=====================  ========  =======  =======  =======  =======  =======  ======
+
+At the defaults the run at tt failed its post, because the clock divider
+skipped a state at sample 15: latch rose twice within one clock period, a
+solver error of the divider's flops stepped over at the default trtol. The
+defaults were not tried further. The present comparator at trtol 3 decided
+one sample of 36 wrongly, as in section 1.19, and the loaded one none.
+
+Settings that passed the short runs were confirmed on 512-sample runs at
+±0.4 V at each corner, against the run of commit bb8d6f8 (trtol 1,
+chgtol 3e-15, no bypass, the comparator without loads). The table gives
+the DC errors at -0.4 and +0.4 V in %FS, and below them the loop's
+offset, half the sum of the two errors. No run had a wrong decision or an
+unsettled dout.
+
+=========  ==================  ==================  ==================  ==================
+Corner     bb8d6f8             trtol 3             trtol 4             trtol 5
+=========  ==================  ==================  ==================  ==================
+tt         -0.0852 / 0.0911    -0.08707 / 0.09127  -0.08640 / 0.09003  -0.08516 / 0.09308
+           23.6 uV             16.8 uV             14.5 uV             31.7 uV
+ss_cold    -0.1114 / 0.1137    -0.11139 / 0.11435  -0.11177 / 0.11435  -0.11158 / 0.11463
+           9.2 uV              11.8 uV             10.3 uV             12.2 uV
+ff_hot     -0.1006 / 0.1085    -0.09766 / 0.10586  -0.09642 / 0.10891  -0.09823 / 0.10929
+           31.6 uV             32.8 uV             50.0 uV             44.2 uV
+=========  ==================  ==================  ==================  ==================
+
+At trtol 3 every DC error lies within 0.0029 %FS of bb8d6f8 and the
+offset within 6.8 uV, inside the guard of 0.01 %FS and 10 uV, at 325 to
+335 points a sample. At trtol 4 (286 to 296 points) the offset at ff_hot
+moved by 18.4 uV, and at trtol 5 (265 to 274 points) by 12.6 uV, past the
+guard, although every DC error stayed within 0.0042 %FS. The loops
+therefore run at trtol 3. The moves do not grow steadily with trtol,
+since one sinc3 word of a run also moves with small changes of its
+pattern. The 512-sample runs took 942 to 992 s of CPU at trtol 3 and 800
+to 816 s at trtol 5 side by side with 15 runs on 8 cores, and 706 to
+741 s at trtol 4 with 7 others.
+
+At trtol 3, int2_cm keeps its common mode within 1.6 to 3.7 mV of vcm
+with no wrong decision at every corner, both temperature ends and ff at
+1.62 V (3.6 mV before), and comparator_tran decides 1 mV in 10.7 to
+30.9 ns at the three corners (CI run of b9a0a65).
+
+1.22 Step cap of the first-integrator benches
+---------------------------------------------
+
+The int1 benches keep their 20 ns step cap, because no wider cap held
+every int1 offset within 1 uV of it. The table gives the candidates
+(extracted int1, tt unless named, copies of the decks with only the cap
+changed).
+
+==============================  ==============  ==============  ==============  ==============
+Figure                          20 ns           30 ns           50 ns           100 ns
+==============================  ==============  ==============  ==============  ==============
+int1_offset points a run        27,840          23,104          19,521          17,630
+int1_offset, tt, +--+ (uV)      23.745          23.649          23.160          fails
+int1_offset, tt, -++- (uV)      23.991          --              23.361          fails
+int1_offset, ss_cold +--+ (uV)  24.398          --              24.183          26.241
+int1_offset, ss_cold -++- (uV)  22.948          --              23.085          24.419
+int1_gain, tt (%)               0.22758         --              0.22773         fails
+int1_gain, ss_cold (%)          0.19635         --              0.19642         0.19675
+int1_gain, ff_hot (%)           0.25877         --              0.25883         0.25885
+largest mismatch move (uV)      --              2.04            2.11            --
+==============================  ==============  ==============  ==============  ==============
+
+A 40 ns cap moved one mismatch sample by 2.07 uV. The 30 ns set ran all 20
+samples (3 sigma 140.73 uV against 140.09 uV), the 40 and 50 ns sets were
+stopped once a sample had moved by more than 1 uV. The CPU fell far less
+than the points, by nothing measurable at 30 ns and about 20 to 25% at 40
+and 50 ns.
+
+At 100 ns the mean of out1 read about 210 mV, one DAC step off. At every
+third rising edge of clk the first step after the edge follows the size of
+the quiet steps before it, up to 0.52 ns at a 20 ns cap and 1.50 ns at
+100 ns, and at 100 ns such a step jumped the whole 1 ns edge. The divider's
+master flop then toggled in place of its slave, the divider skipped a
+state, and the fixed-time bit lines stepped in the middle of p2.
+
+The 20 ns cap is itself not converged to 1 uV. One mismatch sample read
+37.35 uV at 20 ns and 42.11 uV at 10 ns, and another 24.11 and 22.21 uV,
+so the moves of the wider caps lie within the error of the reference.
+The 10 ns runs took about twice the CPU, and the benches keep 20 ns, the
+reference of the CI record.
+
+int1_held reads an unchopped offset of millivolts, so it now runs no
+settling samples and a window of 8, the fewest that the balanced fit
+takes, in place of 4 and 16. Over the 20 seeds its sigma reads 6212.3 uV
+against 6213.5 uV, and the fit residual stays under 9.8 uV (limit 50 uV)
+with out1 under 249 mV (limit 300 mV) in every seed. A run takes 4,427
+points against 8,489.
+
 2. Whole modulator
 ==================
 
 The whole modulator converts at every corner with the extracted int1. The
 figures below come from the mod_dc runs of the clean-clone CI run of commit
-41a89ea (512 samples after a supply ramp, sinc3 word over samples 130 to
-511, solver settings of section 1.9 with device bypass), beside those of
-commit bb8d6f8 without device bypass.
+b9a0a65 (512 samples after a supply ramp, sinc3 word over samples 130 to
+511, loaded comparator, trtol = 3 without device bypass), beside those of
+commit bb8d6f8 (trtol = 1, chgtol = 3e-15, no bypass), the fixed reference
+of every solver change.
 
 The following table gives the decimated DC error at each input and corner.
 
@@ -614,30 +806,54 @@ The following table gives the decimated DC error at each input and corner.
 Corner     vin (V)    vout (V)        error (%FS)    error (%FS),   power (uW)
                                                      bb8d6f8
 =========  =========  ==============  =============  =============  =============
-tt         -0.6       -0.601015       -0.1269        -0.1279        89.38
-tt         -0.4       -0.400662       -0.0828        -0.0852        89.38
-tt         0          0.0000061       0.0008         0.0004         89.38
-tt         +0.4       0.400694        0.0867         0.0911         89.38
-tt         +0.6       0.601013        0.1267         0.1368         89.37
-ss_cold    -0.4       -0.400851       -0.1064        -0.1114        81.03
-ss_cold    0          0.0000427       0.0053         0.0038         81.02
-ss_cold    +0.4       0.400873        0.1091         0.1137         81.02
-ff_hot     -0.4       -0.400739       -0.0923        -0.1006        101.69
-ff_hot     0          0.0000427       0.0053         0.0039         101.69
-ff_hot     +0.4       0.400817        0.1021         0.1085         101.68
+tt         -0.6       -0.600999       -0.1248        -0.1279        89.72
+tt         -0.4       -0.400697       -0.0871        -0.0852        89.73
+tt         0          0.0000366       0.0046         0.0004         89.73
+tt         +0.4       0.400730        0.0913         0.0911         89.73
+tt         +0.6       0.601127        0.1409         0.1368         89.72
+ss_cold    -0.4       -0.400891       -0.1114        -0.1114        81.33
+ss_cold    0          0.0000366       0.0046         0.0038         81.32
+ss_cold    +0.4       0.400915        0.1144         0.1137         81.32
+ff_hot     -0.4       -0.400781       -0.0977        -0.1006        102.09
+ff_hot     0          0.0000374       0.0047         0.0039         102.09
+ff_hot     +0.4       0.400847        0.1059         0.1085         102.09
 =========  =========  ==============  =============  =============  =============
 
-No run has a wrong decision or an unsettled dout. At ±0.4 and ±0.6 V every
-error is smaller in size than without device bypass, by 0.0010 to
-0.0101 %FS, the largest move being at tt and +0.6 V, just past the
-0.01 %FS that a change to the runs may move. At zero input the offset grew
-by 3 to 12 uV, one to four steps of the 3.05 uV word. The run of bb8d6f8
-lay within 0.008 %FS of that of 2c6442a at every input. The error follows a
-gain of about 1.0017, which comes from the extracted int1, whose Cs charge
-exceeds its Cdac charge by about 0.23% (section 1.12).
-With schematic leaves the same bench read 0 uV at every corner at zero
-input, because the loop settled into the 1010 limit cycle. Power includes
-the bench bias current times vdd.
+No run has a wrong decision or an unsettled dout, and every run took 325
+to 336 time points a sample. At ±0.4 and ±0.6 V every error lies within
+0.0041 %FS of bb8d6f8. The loop's offset from the ±0.4 V pair is 16.8 uV
+at tt, 11.8 uV at ss_cold and 32.8 uV at ff_hot, against 23.6, 9.2 and
+31.6 uV in bb8d6f8, all within the 10 uV guard. The error follows a gain
+of about 1.0017, which comes from the extracted int1, whose Cs charge
+exceeds its Cdac charge by about 0.23% (section 1.12). Power rose by
+0.35 uW at tt with the comparator's loads. Power includes the bench bias
+current times vdd.
+
+At zero input the last full sinc3 word reads 36.6, 36.6 and 37.4 uV at tt,
+ss_cold and ff_hot. The word before it in the same runs reads -15.3, 3.1
+and 51.9 uV, because the loop's idle pattern (0011 with slips) moves one
+word by up to 52 uV, so the zero-input figure is not held to the reference
+(in bb8d6f8 it read 0.0004, 0.0038 and 0.0039 %FS). With schematic leaves the same
+bench read 0 uV at every corner at zero input, because the loop settled
+into the 1010 limit cycle.
+
+The model runs beside each mod_dc run at tt and reads its decimated output
+at the same input. The following table gives both (CI run of b9a0a65,
+model without noise, extracted leaves and int1 for its block runs).
+
+==========  ===============  ===============  ===============
+Input (V)   Transistors (V)  Model (V)        Difference
+                                              (%FS)
+==========  ===============  ===============  ===============
+-0.6        -0.600999        -0.601321        0.0403
+-0.4        -0.400697        -0.400884        0.0235
+0           0.0000366        0                0.0046
++0.4        0.400730         0.400884         0.0193
++0.6        0.601127         0.601266         0.0175
+==========  ===============  ===============  ===============
+
+The agreement row reads -0.4, 0 and +0.4 V, and the largest difference
+there is 0.0235 %FS.
 
 3. Offset extraction checks
 ===========================
@@ -949,6 +1165,58 @@ started at 67 minutes, when the runs at tt ended, and ran for 40 minutes
 beside the last mod_dc runs and the project's benches. The run is bound by
 its CPU, since 791 core-minutes on 8 cores need 99 minutes however the runs
 are ordered, and only a cheaper modulator run shortens it.
+
+4.7 CI run with the loaded comparator
+-------------------------------------
+
+The clean-clone CI run of commit b9a0a65 (empty HOME, CI=true, .ci/run)
+took 1863 s on 8 cores (31 minutes) and 218.1 core-minutes of CPU, against
+113 minutes and 790.5 core-minutes for 41a89ea. It exited 0 with SIGNOFF
+OPEN on rhoven (offset_nominal alone failing, on signoff/pending) and
+SIGNOFF PASS on ota1, int1_sc and int1. The following table gives the time
+of each bench. The mod_dc and model runs are timed from their own files,
+the deck benches from the first output of ngspice to its last (int1_offset
+from the 7 of its 22 runs that started once the record began).
+
+=================  ======  ===============  ===========
+Bench              Runs    Each (s)         Sum (min)
+=================  ======  ===============  ===========
+mod_dc             11      727 to 882       145
+int1_offset        22      76 to 96         about 31
+int1_gain          20      25 to 39         about 11
+model              6       74 to 105        9
+int1_held          20      7 to 16          about 4
+int2_cm            8       22 to 34         4
+decimator_flow     1       204              3, on 2 cores
+int2_swing         6       2 to 21          1
+clockgen_tran      6       3 to 7           under 1
+int1_ac            6       1 to 3           under 1
+int2_ac            6       under 2          under 1
+comparator_tran    3       under 2          under 1
+bias_op            6       under 2          under 1
+decimator_bench    1       1                under 1
+=================  ======  ===============  ===========
+
+rhoven's rows took 1683 s and its planted faults 112 s. The drawn cells
+took about a minute with their DRC, LVS, extraction and rows. The five
+mod_dc runs of the agreement and offset rows started first and ended after
+13 to 15 minutes, and the other six started at 15 minutes and ended by 28.
+Each mod_dc run at tt carries the model's block runs beside it (about 90 s
+on two more cores). The cells.spice of every mod_dc run folder holds the
+extracted int1 (856 capacitors in its subcircuit), as the rows and this record say.
+
+The machine ran faster than in the run of 41a89ea. int1_offset, which did
+not change, took 76 to 96 s a run against 144 to 312 s there. Of the
+factor of 3.6 by which the mod_dc runs shortened (727 to 882 s against
+2716 to 3129 s), about 2 is the hour, and about 1.7 the halved time points
+less the 16% that device bypass had saved. An hour 1.9 times slower than
+this one would take the run past the 60 minutes of the budget.
+
+The run meets the 60 minutes of the budget and misses its aim of 30
+minutes and 200 core-minutes by 1 minute and 18 core-minutes. A 2-core
+host would need about 110 minutes in a good hour and up to 1.7 times that
+in a slow one, so it stays out of reach by analysis (ci_time on
+signoff/pending).
 
 5. Offset in mismatch
 =====================

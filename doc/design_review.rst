@@ -347,3 +347,93 @@ says so and names the run that will cover it.
        and mended in schematic and layout alike.
      - int1_settled_fs of the model bench at every corner and make tone at
        ss_cold beside the model's spread will cover it.
+
+5. Review after the first CPU cuts
+==================================
+
+The tree after device bypass was read as netlists, records and waveforms,
+its CI was rerun on a clean clone, and the comparator was tried with loaded
+regenerating nodes in short runs. The revised plan sections on the
+comparator, the order of work and the CPU were then read against the
+specification. The table below keeps each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F30
+     - trtol = 1 and chgtol = 3e-15, which the StrongARM needed, act on
+       the whole circuit and gave about 650 time points a sample. With
+       ideal loads on the latch the defaults decided 1 mV right, but the
+       loop still made one wrong decision in 36.
+     - serious
+     - The comparator carries kit MIM loads (150 fF to vss and 50 fF
+       across its outputs, 101 fF on each drain), and the loop benches
+       run at trtol = 3 without device bypass.
+     - comparator_tran at every corner and crossing at 0.8, 1 and 1.25
+       times the loads, wrong_decisions in every mod_dc and int2_cm run,
+       and points a sample of each mod_dc run (design notes, sections
+       1.20 and 1.21)
+   * - F31
+     - The clean-clone run of 41a89ea took 113 minutes of the 120 that CI
+       allows, and hosts differ by up to 1.7 times.
+     - serious
+     - The budget holds the 8-core run to 60 minutes and aims at 30
+       minutes and 200 core-minutes.
+     - The time and CPU of the clean-clone run (design notes, section
+       4.7)
+   * - F32
+     - agree repeated three of mod_dc's runs at tt and started last,
+       because its row was the last of the locked file.
+     - serious
+     - mod_dc is a command bench that runs the model beside each run at
+       tt, the agreement row reads mod_dc.agreement_pct_fs and comes
+       first, and agree is gone.
+     - The agreement row at -0.4, 0 and +0.4 V, and tests/test_mod_dc.py
+   * - F33
+     - The CPU aims took the default trtol, which the trial had rejected.
+     - serious
+     - The aims are set from runs at the chosen settings, confirmed on
+       512-sample runs at ±0.4 V at each corner.
+     - Design notes, section 1.21
+   * - F34
+     - No core-minute budget keeps a 2-core host inside 120 minutes with
+       the locked rows on transistors.
+     - serious
+     - Recorded as out of reach by analysis on signoff/pending (ci_time).
+     - The clean-clone record
+   * - F35
+     - Each solver change was held to 0.01 %FS of the run before it, so
+       small moves in one direction could add up to a large offset.
+     - serious
+     - Every change is compared with the run of bb8d6f8, with the loop's
+       offset from the ±0.4 V pair within 10 uV, each int1 offset within
+       1 uV and int1_gain within 0.01%.
+     - The DC and offset table against bb8d6f8 (design notes, section 2)
+   * - F36
+     - The latch loads had been tried only as ideal capacitors, while the
+       kit's MIM corners move them by -11% to +12%.
+     - minor
+     - comparator_tran with the kit's capacitors at every corner and
+       crossing at 0.8, 1 and 1.25 times their size, at trtol 3, 4, 5 and
+       the defaults.
+     - Design notes, section 1.20
+   * - F37
+     - measure.time_points failed on a coarse run, because latch read half
+       way at the clk crossing that starts p2.
+     - minor
+     - The edge that starts p2 is the one that follows a rise of latch
+       within a clock period.
+     - tests/test_measure.py (a waveform with no points near the edges)
+   * - F38
+     - At zero input one sinc3 word of the idle pattern moves by up to
+       47 uV from one word to the next.
+     - minor
+     - The datasheet gives the offset from the ±0.4 V pair beside the
+       zero-input word.
+     - The datasheet's offset table, from the CI run

@@ -31,18 +31,18 @@ extracted int1, and int1_ac simulates the extracted leaves.
 
 ## 2. Results
 
-Every figure below comes from the clean-clone CI run of commit 41a89ea,
-started on 21 December 2026 (.ci/run, 6763 s on 8 cores and 790.5
-core-minutes of CPU). The int1, int1_offset, int1_gain, mod_dc and agree
-benches simulate the extracted int1, and int1_ac and the model's block runs
-the extracted ota1 and int1_sc. The datasheet, doc/datasheet.rst, gives the
+Every figure below comes from the clean-clone CI run of commit b9a0a65,
+started on 21 December 2026 (.ci/run, 1863 s on 8 cores and 218.1
+core-minutes of CPU). The int1, int1_offset, int1_gain and mod_dc benches
+simulate the extracted int1, and int1_ac and the model's block runs the
+extracted ota1 and int1_sc. The datasheet, doc/datasheet.rst, gives the
 figures with their budgets.
 
 The following table gives each row of the specification with its figure.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
-| offset | within ±200 uV | 6.1 uV tt, 42.7 uV ss_cold, 42.7 uV ff_hot | mod_dc, extracted int1 | met |
+| offset | within ±200 uV | 36.6 uV tt, 36.6 uV ss_cold, 37.4 uV ff_hot | mod_dc, extracted int1 | met |
 | offset_mismatch | 3 sigma within ±200 uV | 140.1 uV (mean 37.8 uV, sigma 34.1 uV, 20 samples at tt) | int1_offset, extracted int1 | met |
 | gain_error | 3 sigma within ±0.5% | 0.268% (mean 0.225%, 20 samples at tt) | int1_gain, extracted int1 | met |
 | ota1_gain | at least 60 dB | 71.9 to 73.8 dB | int1_ac, extracted leaves | met |
@@ -54,10 +54,10 @@ The following table gives each row of the specification with its figure.
 | ota2_cm_pm | at least 45 deg | 77.0 to 78.2 deg | int2_ac, schematic | met |
 | noise | at most 20 uVrms at 85 C | 15.6 to 16.8 uV (estimate from .noise and kT/C) | model, extracted leaves | met |
 | sndr | at least 78 dB | 80.0 to 83.9 dB | model, extracted leaves | met |
-| power | at most 150 uW at tt | 89.4 uW | mod_dc, extracted int1 | met |
-| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.127 to 0.127 %FS | mod_dc, extracted int1 | met |
-| function | within ±0.5 %FS at ±0.4 V | -0.106 to 0.109 %FS | mod_dc, extracted int1 | met |
-| agreement | within 0.1 %FS | 0.023 %FS | agree, extracted int1 and model | met |
+| power | at most 150 uW at tt | 89.7 uW | mod_dc, extracted int1 | met |
+| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.125 to 0.141 %FS | mod_dc, extracted int1 | met |
+| function | within ±0.5 %FS at ±0.4 V | -0.111 to 0.114 %FS | mod_dc, extracted int1 | met |
+| agreement | within 0.1 %FS at -0.4, 0, +0.4 V | 0.0235 %FS | mod_dc at tt, extracted int1 and model | met |
 | decimator_failures, decimator_reset | 0 | 0 and 0 | decimator_bench, RTL | met |
 | decimator_setup, decimator_hold | at least 0 ns | 900.0 ns and 0.096 ns | decimator_flow, sky130hd | met |
 | decimator_route | 0 | 0 | decimator_flow, sky130hd | met |
@@ -69,12 +69,12 @@ ahead of int1 in the benches, lost two devices, so that every int1 device
 took another mismatch draw (design notes, section 5).
 
 The project adds its own rows, all met in the same run but one. The
-comparator decides 1 mV in 0.90 to 1.77 ns under the solver settings of the
-loop benches, and no decision of the eleven mod_dc runs, of agree or of
-int2_cm disagrees with the sign of x2 outside 1 mV, nor is dout unsettled
-as latch falls. The clock generator keeps a p1 to p2 gap of at least
+comparator, whose outputs and drains carry MIM loads so that ngspice
+resolves its decisions at trtol = 3, decides 1 mV in 10.7 to 30.9 ns, and
+no decision of the eleven mod_dc runs or of int2_cm disagrees with the sign
+of x2 outside 1 mV, nor is dout unsettled as latch falls. The clock generator keeps a p1 to p2 gap of at least
 7.43 ns, ff at 1.62 V included. int2's output common mode stays within
-3.6 mV of vcm, ota2 keeps at least 71.0 dB over the swing of x2 at 0.75 of
+3.7 mV of vcm, ota2 keeps at least 71.0 dB over the swing of x2 at 0.75 of
 full scale, and the bias mirrors hold their current within -3.6% and +5.2%
 at both temperature ends. The unchopped offset sigma is 6.21 mV against a
 chopped sigma of 34.1 uV (int1_held and int1_offset, 20 samples at tt), a
@@ -83,14 +83,18 @@ its overshoot after the chop is 3.6 to 4.0% of x1 before int2 samples
 (int1_chop, signoff/int1.toml). The nominal offset of the drawn int1 reads
 23.7 and 24.0 uV at tt with the two DAC patterns, over the project's 20 uV
 (offset_nominal, open on signoff/pending). The CI run itself misses its aim
-of 30 minutes on 8 cores and 200 core-minutes, because a modulator run
-still takes about 650 time points a sample (ci_time, open on
-signoff/pending, and doc/design_notes.rst, section 4).
+of 30 minutes on 8 cores and 200 core-minutes by 1 minute and 18
+core-minutes, with a modulator run at 325 to 336 time points a sample
+(ci_time, open on signoff/pending, and doc/design_notes.rst, section 4.7).
 
 The DC transfer has a gain of about 1.0017, from the 0.23% by which the
 extracted int1 moves more input charge than DAC charge a sample (design
 notes, section 1.12). The model takes that ratio from its own run of the
-int1_gain deck, and agrees with the transistors within 0.023 %FS.
+int1_gain deck, and agrees with the transistors within 0.0235 %FS at
+-0.4, 0 and +0.4 V. The zero-input figure is one sinc3 word of the loop's
+idle pattern, and the word before it in the same runs reads -15.3, 3.1 and
+51.9 uV. The offset from the ±0.4 V pair, half the sum of the two errors,
+is 16.8, 11.8 and 32.8 uV at tt, ss_cold and ff_hot.
 
 The crossings of process, supply and temperature that the locked corners
 do not name are run outside CI by `make crossings`. Their results are in
@@ -106,8 +110,8 @@ The commands are:
 
 | Command | What it does |
 |---|---|
-| `make sim VIN=0.2` | the whole modulator at typical for 512 samples at a DC input (V, default 0), printing the decimated output and the input-referred error (and the offset at zero input) in 30 to 55 minutes |
-| `make tone` | the whole modulator at typical on a -6 dBFS 375 Hz tone for 2048 samples, beside the model on the same input and window, in 75 to 95 minutes |
+| `make sim VIN=0.2` | the whole modulator at typical for 512 samples at a DC input (V, default 0), with the model beside it, printing the decimated outputs of both, the input-referred error (and the offset at zero input) in about 16 minutes on an idle machine |
+| `make tone` | the whole modulator at typical on a -6 dBFS 375 Hz tone for 2048 samples, beside the model on the same input and window (75 to 95 minutes at the former solver settings, not timed at the present ones) |
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, then signoff/pending, with the Python packages in build/venv, which it makes first |
 | `make layout` | the drawn cells from their Magic scripts, into build/layout and build/int1 |
 | `make pictures` | the layout pictures in doc/ |
@@ -129,7 +133,7 @@ build/venv, and runs pytest, the post scripts and the model from there.
 |---|---|
 | cells/ | xschem leaves and the SPICE wrappers int1, int2, modulator |
 | benches/ | ngspice decks and their post scripts, and the model's block decks in benches/model/ |
-| model/ | the loop model, its block runs, the agree and tone commands, sinc3 and the bench measurements |
+| model/ | the loop model, its block runs, the mod_dc and tone commands, sinc3 and the bench measurements |
 | rtl/, tb/, flow/ | the sinc3 decimator, its Icarus bench, its OpenROAD configuration and script |
 | signoff/ | sign-off configurations, the locked limits, pending list, the sim, tone and crossings sweeps |
 | tests/ | pytest cases, planted faults |
