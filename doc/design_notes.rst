@@ -1203,7 +1203,8 @@ mod_dc runs of the agreement and offset rows started first and ended after
 13 to 15 minutes, and the other six started at 15 minutes and ended by 28.
 Each mod_dc run at tt carries the model's block runs beside it (about 90 s
 on two more cores). The cells.spice of every mod_dc run folder holds the
-extracted int1 (856 capacitors in its subcircuit), as the rows and this record say.
+extracted int1 (856 capacitors in its subcircuit), as the rows and this
+record say.
 
 The machine ran faster than in the run of 41a89ea. int1_offset, which did
 not change, took 76 to 96 s a run against 144 to 312 s there. Of the
