@@ -297,6 +297,19 @@ foreach {left right} $pairs {
 }
 set net_order [concat $shared_low $middle $shared_high]
 
+# A stub comes down from its row and crosses every track above its own, so in
+# one channel the lower half of a pair crosses more tracks than the upper
+# half. The rows of one side of each point-symmetric pair of rows (the p
+# transistor rows and the upper half of the array) take the middle in the
+# opposite order, which puts the other half of every pair lower there, so
+# that over the cell each half crosses the same tracks.
+set turned_rows {2 3 9 10 11}
+set turned_order [concat $shared_low [lreverse $middle] $shared_high]
+
+# Under the dummy ring, the tracks of the output load take vss between them,
+# so that each has vss on one side.
+set channel_order(5) {outn vss outp}
+
 # ------------------------------------------------------------------------------
 # Row geometry
 # ------------------------------------------------------------------------------
@@ -353,9 +366,19 @@ for {set r 0} {$r < $row_count} {incr r} {
     set up_nets($r) [lsort -unique $up]
 }
 
-proc ordered {nets} {
+proc ordered {nets row} {
+    if {[info exists ::channel_order($row)]} {
+        set order $::channel_order($row)
+    } elseif {[lsearch -exact $::turned_rows $row] >= 0} {
+        set order $::turned_order
+    } else {
+        set order $::net_order
+    }
+    if {[llength [lsort -unique $order]] != [llength [lsort -unique [concat $nets $order]]]} {
+        error "row $row: nets outside its track order"
+    }
     set result {}
-    foreach net $::net_order {
+    foreach net $order {
         if {[lsearch -exact $nets $net] >= 0} { lappend result $net }
     }
     return $result
@@ -367,13 +390,13 @@ set y 0.0
 for {set c 0} {$c <= $row_count} {incr c} {
     set y [expr {$y + $row_margin}]
     if {$c > 0} {
-        foreach net [ordered $up_nets([expr {$c - 1}])] {
+        foreach net [ordered $up_nets([expr {$c - 1}]) [expr {$c - 1}]] {
             set track_y(up,[expr {$c - 1}],$net) $y
             set y [expr {$y + $track_pitch}]
         }
     }
     if {$c < $row_count} {
-        foreach net [ordered $down_nets($c)] {
+        foreach net [ordered $down_nets($c) $c] {
             set track_y(down,$c,$net) $y
             set y [expr {$y + $track_pitch}]
         }
