@@ -160,8 +160,11 @@ set rows [list \
 # Nets that both halves use get a spine on each side, innermost, and their
 # tracks run from one to the other. The pairs take the spines outside them, so
 # that the tracks of both halves of a pair cross the same nets.
-set shared_low  {ch0db ch0d ch0 vbcp vbp vdd}
-set shared_high {vss vbn vbcn cmfb tail ch1 ch1d ch1db}
+# The two phases of each chopper clock run side by side, so that the chopped
+# gate nodes, which change summing node at every chop, pick up the same charge
+# from the falling phase as from the rising one.
+set shared_low  {vbcp vbp vdd}
+set shared_high {vss vbn vbcn cmfb tail ch0 ch1 ch0d ch1d ch0db ch1db}
 set shared [concat $shared_low $shared_high]
 
 # Pairs from the inside out, the p half left of the axis.
@@ -368,8 +371,15 @@ foreach net $ports {
     if {![info exists track_count($net)]} { set track_count($net) 0 }
 }
 
+# Spines of the shared nets from the axis outwards: the chopper clocks
+# innermost and vss outermost, beside the spines of the inputs, so that no
+# clock spine, nor the riser that takes its port down past the cell in int1,
+# runs next to an input.
+set spine_order {ch0 ch1 ch0d ch1d ch0db ch1db tail cmfb vbcn vbn vbcp vbp vdd vss}
+if {[lsort $spine_order] ne [lsort $shared]} { error "spine_order is not the shared nets" }
+
 set spine_index 0
-foreach net $shared {
+foreach net $spine_order {
     if {$track_count($net) > 1 || [lsearch -exact $ports $net] >= 0} {
         set offset [expr {$widest + 1.0 + $spine_index * $spine_pitch}]
         set spine_x($net) [list -$offset $offset]
