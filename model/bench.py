@@ -91,6 +91,8 @@ def main():
     print(f"a2_gain_min_db = {20 * np.log10(gain2.min()):.2f}")
     print(f"int1_settled_fs = {first.settled[-1]:.6f}")
     print(f"int2_settled_fs = {second.settled[-1]:.6f}")
+    print(f"int1_settled_spread = {np.ptp(first.settled):.6f}")
+    print(f"int1_step_ratio_pct = {(params['int1']['step_ratio'] - 1) * 100:.4f}")
     print(f"int1_sample_noise_uv = {np.sqrt(first.noise_v2) * 1e6:.2f}")
     print(f"int1_charge_ratio_pct = {(first.cs / first.cdac - 1) * 100:.4f}")
     print(f"comparator_offset_mv = {model.offset * 1e3:.4f}")

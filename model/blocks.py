@@ -533,19 +533,47 @@ def comparator_job(folder, header, netlist):
     return deck, lambda text: read_comparator(text, deck.name, count)
 
 
+def charge_gains(steps, cs, cdac, cint):
+    """Gains of the input charge and of the DAC charge, fitted to the step runs.
+
+    x_end - x_start = g_in * cs * u / cint - g_dac * dac * cdac * ref / cint,
+    least squares over the steps, which must not all hold u and the DAC charge in
+    one ratio.
+    """
+    charges = np.array([[cs * step["u_held"] / cint, -step["dac"] * cdac * step["ref_held"] / cint]
+                        for step in steps])
+    moved = np.array([step["x_end"] - step["x_start"] for step in steps])
+    if len(steps) < 2 or np.linalg.matrix_rank(charges, tol=1e-6 * np.abs(charges).max()) < 2:
+        raise BlockFailed("the step runs cannot tell the input charge from the DAC charge")
+    (gain_in, gain_dac), *_ = np.linalg.lstsq(charges, moved, rcond=None)
+    return gain_in, gain_dac
+
+
 def integrator_parameters(caps, dc, steps, noise_p2, noise_p1):
+    """Block parameters of one integrator.
+
+    Every step run has the same DAC sign, so a gain of the input charge that
+    differs from that of the DAC charge would read as a share that changes with
+    the step. That ratio is the modulator's DC gain, which the model takes from
+    the charge run alone (cdac), so each step's share is taken against its input
+    charge scaled by the fitted ratio: the shares keep the gain common to both
+    charges and whatever changes with the size of the step.
+    """
+    gain_in, gain_dac = charge_gains(steps, caps["cs"], caps["cdac"], caps["cint"])
+    ratio = gain_in / gain_dac
     inputs, settled, ideals = [], [], []
     for step in steps:
-        fraction, ideal = settled_fraction(step["x_start"], step["x_end"], step["u_held"], step["ref_held"],
-                                           step["dac"], caps["cs"], caps["cdac"], caps["cint"])
+        _, ideal = settled_fraction(step["x_start"], step["x_end"], step["u_held"], step["ref_held"],
+                                    step["dac"], caps["cs"], caps["cdac"], caps["cint"])
+        scaled = (ratio * caps["cs"] * step["u_held"] - step["dac"] * caps["cdac"] * step["ref_held"]) / caps["cint"]
         inputs.append(ideal * caps["cint"] / caps["cs"])
-        settled.append(fraction)
+        settled.append((step["x_end"] - step["x_start"]) / scaled)
         ideals.append(ideal)
     order = np.argsort(inputs)
     return {
         "x": dc["x"], "gain": dc["gain"], "vin": dc["vin"],
         "steps": np.array(inputs)[order], "settled": np.array(settled)[order],
-        "ideal_v": np.array(ideals)[order],
+        "ideal_v": np.array(ideals)[order], "step_ratio": ratio,
         "noise_p2_v2": noise_p2["variance"], "noise_p1_v2": noise_p1["variance"],
         "noise_bandwidth_hz": noise_p2["bandwidth"], "noise_bandwidth_p1_hz": noise_p1["bandwidth"],
         **caps,
@@ -620,6 +648,7 @@ def printed_figures(params):
         lines[f"int{digit}_settled_fs"] = float(block["settled"][np.argmax(block["steps"])])
         lines[f"int{digit}_settled_min"] = float(block["settled"].min())
         lines[f"int{digit}_settled_max"] = float(block["settled"].max())
+        lines[f"int{digit}_step_ratio_pct"] = (block["step_ratio"] - 1.0) * 100
         lines[f"int{digit}_noise_p2_uv"] = math.sqrt(block["noise_p2_v2"]) * 1e6
         lines[f"int{digit}_noise_p1_uv"] = math.sqrt(block["noise_p1_v2"]) * 1e6
         lines[f"int{digit}_noise_bandwidth_mhz"] = block["noise_bandwidth_hz"] / 1e6

@@ -258,7 +258,38 @@ def test_steps_come_out_rising_with_their_shares():
     noise = {"variance": 1e-8, "bandwidth": 5e6}
     result = blocks.integrator_parameters(caps, dc, steps, noise, noise)
     assert result["steps"] == pytest.approx([0.4, 1.6])
-    assert result["settled"] == pytest.approx([1.0, 0.995])
+    # two steps fit the two charge gains exactly, 0.99333 for the input and
+    # 0.99667 for the DAC, so both shares are the DAC's gain
+    assert result["step_ratio"] == pytest.approx(0.298 / 0.3 / (0.199333 / 0.2), rel=1e-4)
+    assert result["settled"] == pytest.approx([0.996667, 0.996667], rel=1e-5)
+
+
+def step_run(u, gain_in, gain_dac, cs=2e-12, cdac=2e-12, cint=8e-12, ref=0.8, dac=-1, x_start=-0.1):
+    moved = gain_in * cs * u / cint - gain_dac * dac * cdac * ref / cint
+    return {"x_start": x_start, "x_end": x_start + moved, "u_held": u, "ref_held": ref, "dac": dac}
+
+
+def test_input_and_dac_gains_are_told_apart():
+    steps = [step_run(u, 0.998, 1.0002) for u in (0.8, 0.0, -0.4)]
+    gain_in, gain_dac = blocks.charge_gains(steps, 2e-12, 2e-12, 8e-12)
+    assert gain_in == pytest.approx(0.998)
+    assert gain_dac == pytest.approx(1.0002)
+
+
+def test_unequal_charge_gains_leave_the_shares_flat():
+    caps = {"cs": 2e-12, "cdac": 2e-12, "cint": 8e-12, "cp": 0.2e-12}
+    dc = {"x": np.array([-1.0, 0.0, 1.0]), "gain": np.full(3, 1e3), "vin": np.array([-1e-3, 0.0, 1e-3])}
+    noise = {"variance": 1e-8, "bandwidth": 5e6}
+    steps = [step_run(u, 0.998, 1.0002) for u in (0.8, 0.0, -0.4)]
+    result = blocks.integrator_parameters(caps, dc, steps, noise, noise)
+    assert result["settled"] == pytest.approx([1.0002] * 3)
+    assert result["step_ratio"] == pytest.approx(0.998 / 1.0002)
+
+
+def test_steps_that_hold_one_charge_ratio_fail():
+    steps = [step_run(u, 1.0, 1.0) for u in (0.8, 0.8)]
+    with pytest.raises(blocks.BlockFailed):
+        blocks.charge_gains(steps, 2e-12, 2e-12, 8e-12)
 
 
 def ramp_decisions(rise_trip, fall_trip, toggles=()):
