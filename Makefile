@@ -125,10 +125,13 @@ sim: venv cells layout
 	@echo "deck and log in build/sim/spec/mod_dc/, figures at the end"
 	signoff sim signoff/sim/mod_dc.toml mod_dc --corner tt --at vin=$(VIN) --out build/sim -j 1
 
-# model beside the transistors on a -6 dBFS tone, 2048 samples at tt
+# model beside the transistors on a -6 dBFS tone, 2048 samples at one corner
+# (CORNER = tt, ss_cold or ff_hot)
+CORNER ?= tt
+
 tone: venv cells layout
-	@echo "tone at tt: 2048 samples on transistors and the model, 75 to 95 minutes on one core"
-	signoff sim signoff/sim/mod_tone.toml tone --corner tt --out build/tone -j 1
+	@echo "tone at $(CORNER): 2048 samples on transistors and the model, 75 to 95 minutes on one core"
+	signoff sim signoff/sim/mod_tone.toml tone --corner $(CORNER) --out build/tone/$(CORNER) -j 1
 
 # ------------------------------------------------------------------------------
 # Crossings outside CI
