@@ -280,7 +280,7 @@ The following table gives the offset.
 Term                                            Budget      Measured
 ==============================================  ==========  ====================================
 input chopper, NMOS 12/0.15                     50 uV       50.6 uV (schematic, threshold step)
-p2d switches, minimum transmission gates        40 uV       38.7 uV (schematic, threshold step)
+p2d switches, 0.42/0.15 N and 1/0.35 P          40 uV       38.7 uV at 0.42/0.35 P, not rerun
 p1 top-plate switches, minimum gates            40 uV       38.8 uV (schematic, threshold step)
 chopped residual of ota1                        50 uV       2.1 uV (schematic, threshold step)
 ota2 offset over the gain of int1               20 uV       not measured

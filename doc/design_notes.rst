@@ -790,6 +790,147 @@ against 6213.5 uV, and the fit residual stays under 9.8 uV (limit 50 uV)
 with out1 under 249 mV (limit 300 mV) in every seed. A run takes 4,427
 points against 8,489.
 
+1.23 First integrator balanced and settled
+------------------------------------------
+
+**Settling at ss_cold.** At ss_cold and -20 C int1 moved 0.9969 of a
+full-scale step in p2 against 0.9993 or better at the other corners. A
+copy of the model's step deck at that corner (extracted ota1 and int1_sc
+of the CI run of b9a0a65, x1 from -0.2 to +0.2 V, 0.8 V input and DAC -1)
+read x1 at 0.188 V after 960 ns of p2 and still rising at its end, 1.94 us
+in: after slewing, x1 settled with a time constant of about 320 ns, against
+about 90 ns at tt. Only the top-plate switch that joins Cs and Cdac to the
+summing node (p2d) lies in series with those 4 pF. Its NMOS half hardly
+conducts at vcm at that corner (section 1.10), so the 0.42/0.35 PMOS alone
+set the time constant. The following table gives the share of the step at
+the end of p2 with one switch group widened in the extracted netlist.
+
+=========================================  ===========
+Extracted int1_sc, devices widened         Share of step
+=========================================  ===========
+none                                       0.99686
+p2 bottom-plate switches, 4 times          0.99707
+DAC reference switches, 4 times            0.99699
+p2d NMOS, 4 times (1.68/0.15)              0.99903
+p2d PMOS, 1.6 times (0.67/0.35)            0.99929
+p2d PMOS, 2 times (0.84/0.35)              0.99946
+p2d PMOS, 2.38 times (1/0.35)              0.99951
+p2d PMOS, 3, 4 or 6 times                  0.99953
+p2d NMOS and PMOS, 10 times                0.99953
+=========================================  ===========
+
+The p2d PMOS is now 1/0.35 in the schematic and the layout script alike.
+The remaining 0.0005 does not depend on the switch, since ten times both
+halves read the same, and is of the size that ota1's 67 dB at that corner
+leaves. On the drawn int1_sc the time constant at
+ss_cold and -20 C is about 170 ns, and the step reads 0.99958 at the end of
+p2 (model step deck, signoff sim of the model at ss_cold). Its charge
+mismatch is part of offset_mismatch, which fell (below).
+
+**Settling shares in the model.** With the wider switch the model at
+ss_cold and -20 C read 77.59 dB, under the 78 dB row, where it had read
+80.82 dB. Its three step runs gave shares of 1.00143, 1.00011 and 0.99958
+of the 0.4, 0.8 and 1.6 V steps (input-referred), against 0.99773, 0.99701
+and 0.99686 before, and the model, which scales each step by the share at
+its size, read that spread as a gain that falls with the step, a
+compression that the loop turns into distortion. The three runs all hold
+the DAC at -1, so the DAC charge is the same in each and the input charge
+changes. A least-squares fit of the two charge gains to the three runs
+gives the input charge 0.12% less gain than the DAC charge at that corner,
+and with that ratio taken out the shares agree within 0.00013. The ratio
+of input to DAC charge is the modulator's DC gain, which the model takes
+from the charge run on the drawn int1 (section 1.18), so the step runs no
+longer carry it: each share is now taken against the input charge scaled
+by the fitted ratio (model/blocks.py, integrator_parameters). The
+following table gives the model at each corner on the final circuit
+(signoff sim of the model, extracted ota1 and int1_sc, before and after
+the fit, and the CI run of b9a0a65 for the old circuit).
+
+==================  ==================  ==================  ==================  ==================  ========
+Corner              Shares, b9a0a65     SNDR (dB),          Shares, final       SNDR (dB),          Ratio
+                                        b9a0a65                                 final               (%)
+==================  ==================  ==================  ==================  ==================  ========
+ss_cold, -20 C      0.99773 0.99701     80.82               1.00024 1.00011     81.93               -0.119
+                    0.99686                                 1.00017
+ss_cold, 85 C       0.99930 0.99939     82.10               1.00010 1.00011     82.34               -0.012
+                    0.99928                                 1.00011
+tt, -20 C           0.99987 1.00002     83.85               1.00027 1.00021     82.91               -0.007
+                    1.00013                                 1.00024
+tt, 85 C            0.99911 1.00001     80.04               0.99980 1.00019     82.26               +0.032
+                    1.00007                                 1.00000
+ff_hot, -20 C       1.00002 1.00008     81.84               1.00024 1.00024     83.05               +0.002
+                    1.00025                                 1.00024
+ff_hot, 85 C        0.99997 1.00009     82.22               1.00055 1.00024     82.11               +0.033
+                    1.00037                                 1.00040
+==================  ==================  ==================  ==================  ==================  ========
+
+The shares are given for the 0.4, 0.8 and 1.6 V steps. Without the fit,
+the final circuit's raw shares at the full-scale step are 0.99958 at
+ss_cold and -20 C and 0.99948 to 1.00056 elsewhere, so int1 settles at
+ss_cold as at the other corners. The SNDR of one record moves by a few dB
+with small changes of the loop (section 1.18), so the table compares the
+shares, not the SNDR alone.
+
+**Nominal offset.** offset_nominal read 23.7 and 24.0 uV at tt with the
+two DAC patterns against the project's 20 uV. Each change below was
+extracted and run through int1_offset at tt (signoff sim, extracted int1,
+no mismatch).
+
+===============================================================  ==============
+Attempt                                                          offset (uV),
+                                                                 +--+ and -++-
+===============================================================  ==============
+before (CI run of b9a0a65)                                       23.745, 23.991
+p2d PMOS 1 um                                                    23.079, 23.185
+and half the rows of int1_sc with the track order turned, vss    14.155, 14.400
+between the output-load tracks
+and the chopper clocks of ota1 side by side in the channels     10.411, 10.896
+and the clock spines of ota1 innermost, vss beside the inputs    1.677, 1.916
+===============================================================  ==============
+
+In int1_sc a stub comes down from its row and crosses every track above
+its own, so within one channel the lower half of a pair crosses more
+tracks than the upper half: the topp stubs crossed both output tracks and
+the topn stubs neither. The p transistor rows and the upper half of the
+array, the point-symmetric partners of the others, now take the middle of
+the track order reversed. The coupling of the top plates to both outputs
+went from 8.19 fF on the p side and 6.84 fF on the n side to 7.89 and
+7.13 fF, outn and outp to vss from 147.5 and 177.2 fF to 175.1 and
+172.2 fF, and cdbp and cdbn to vss from 46.4 and 73.9 fF to 62.0 and
+58.2 fF (extracted int1_sc). The channel under the dummy ring now runs
+outn, vss and outp.
+
+With that, removing groups of wiring capacitance from the extracted int1
+netlist located the other 14 uV: all wiring out, -1.4 uV; ota1's inner
+wiring out, 3.5 uV; the coupling of ota1's chopped gates gp and gn to the
+chopper clocks out, 5.5 uV; the top plates' wiring out, 10.4 uV; the
+outputs' or the summing nodes' wiring out, no change. gp and gn change
+summing node at every chop, so a gate that couples more to one chopper
+phase than to the other carries a net charge into the summing nodes once
+a chop, while a node that stays on one summing node gives back at the
+falling edge what it took at the rising one. What counts is the double
+difference, (C(ch0x, gp) - C(ch1x, gp)) - (C(ch0x, gn) - C(ch1x, gn)) for
+each chopper clock ch0x, ch1x. In int1 the port riser of ch1db, the
+outermost shared spine of ota1, ran down past ota1 beside the spines of
+inp and gp, and gave gp and gn 1065.0 and 1058.9 aF of coupling to ch1db
+against 173.6 and 176.8 aF to ch0db, a double difference of -9.3 aF, about
+as many microvolts at 1.8 V over the 2.2 pF of Cs. ota1 now runs the two
+phases of each chopper clock side by side in its channels and puts their
+spines innermost with vss outermost, beside the inputs. Every double
+difference of gp and gn is then within 0.5 aF, and ch1db couples 65.8 aF to each
+summing node in place of 3411 and 3333 aF.
+
+**Offset and gain in mismatch.** On the final circuit (signoff sim,
+extracted int1, 20 samples at tt) offset_mismatch reads 95.80 uV at
+3 sigma about a mean of 0.85 uV, sigma 31.65 uV, against 140.09 uV, mean
+37.79 uV and sigma 34.10 uV in the CI run of b9a0a65, and gain_error
+reads 0.259% against 0.268%.
+
+**Held chopper.** chop_en holds the chopper in state 0 only. The
+specification asks for a bench with the chopper held in one phase, whose
+unchopped offset the datasheet puts beside the chopped one, and int1_held
+is that bench, so held_state_one is no longer an open item.
+
 2. Whole modulator
 ==================
 

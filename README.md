@@ -111,7 +111,7 @@ The commands are:
 | Command | What it does |
 |---|---|
 | `make sim VIN=0.2` | the whole modulator at typical for 512 samples at a DC input (V, default 0), with the model beside it, printing the decimated outputs of both, the input-referred error (and the offset at zero input) in about 16 minutes on an idle machine |
-| `make tone` | the whole modulator at typical on a -6 dBFS 375 Hz tone for 2048 samples, beside the model on the same input and window (75 to 95 minutes at the former solver settings, not timed at the present ones) |
+| `make tone` | the whole modulator on a -6 dBFS 375 Hz tone for 2048 samples at one corner (`CORNER=tt` by default, or ss_cold or ff_hot), beside the model on the same input and window and over 16 starting phases of the tone |
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, then signoff/pending, with the Python packages in build/venv, which it makes first |
 | `make layout` | the drawn cells from their Magic scripts, into build/layout and build/int1 |
 | `make pictures` | the layout pictures in doc/ |
