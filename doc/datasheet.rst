@@ -109,7 +109,7 @@ The limits are the specification's. Corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V,
 85 C, low resistors and capacitors). Rows with two temperatures run at -20
 and 85 C at each corner. Every figure comes from the clean-clone CI run of
-commit b9a0a65, started on 21 December 2026 (CI), unless its row names
+commit 17e9d2e, started on 21 December 2026 (CI), unless its row names
 another run, and each row names its netlist.
 
 The following table gives the binding rows.
@@ -124,15 +124,15 @@ The following table gives the binding rows.
      - Source
    * - Offset, zero input
      - within ±200 uV
-     - 36.6 uV tt, 36.6 uV ss_cold, 37.4 uV ff_hot
+     - 0.0 uV tt, 0.0 uV ss_cold, 0.0 uV ff_hot
      - mod_dc, extracted int1
    * - Offset in mismatch, 3 sigma about the mean
      - within ±200 uV
-     - 140.1 uV (mean 37.8 uV, sigma 34.1 uV)
+     - 95.8 uV (mean 0.8 uV, sigma 31.7 uV)
      - int1_offset, extracted int1, 20 samples at tt
    * - Gain error in mismatch, 3 sigma about the mean
      - within ±0.5%
-     - 0.268% (mean 0.225%, sigma 0.014%)
+     - 0.259% (mean 0.222%, sigma 0.012%)
      - int1_gain, extracted int1, 20 samples at tt
    * - ota1 DC gain
      - at least 60 dB
@@ -140,7 +140,7 @@ The following table gives the binding rows.
      - int1_ac, extracted ota1 and int1_sc
    * - ota1 phase margin, integrating phase
      - at least 60 deg
-     - 95.2 to 109.4 deg
+     - 95.9 to 116.2 deg
      - int1_ac, extracted ota1 and int1_sc
    * - ota1 phase margin, hold phase
      - at least 45 deg
@@ -148,7 +148,7 @@ The following table gives the binding rows.
      - int1_ac, extracted ota1 and int1_sc
    * - ota1 common-mode phase margin
      - at least 45 deg
-     - 93.6 to 96.1 deg
+     - 93.5 to 95.8 deg
      - int1_ac, extracted ota1 and int1_sc
    * - ota2 phase margin, integrating phase
      - at least 60 deg
@@ -168,7 +168,7 @@ The following table gives the binding rows.
      - model, block runs of the extracted ota1 and int1_sc
    * - SNDR, -6 dBFS 100 Hz tone, DC to 1 kHz
      - at least 78 dB
-     - 80.0 to 83.9 dB
+     - 81.9 to 83.1 dB
      - model, block runs of the extracted ota1 and int1_sc
    * - Power at tt, clock generator and bias current included
      - at most 150 uW
@@ -176,15 +176,15 @@ The following table gives the binding rows.
      - mod_dc, extracted int1
    * - DC error at ±0.4 and ±0.6 V, tt
      - within ±0.5 %FS
-     - -0.125 to 0.141 %FS
+     - -0.128 to 0.135 %FS
      - mod_dc, extracted int1
    * - DC error at ±0.4 V, every corner
      - within ±0.5 %FS
-     - -0.111 to 0.114 %FS
+     - -0.103 to 0.103 %FS
      - mod_dc, extracted int1
    * - Model against transistors at -0.4, 0 and +0.4 V, tt
      - within 0.1 %FS
-     - 0.0235 %FS
+     - 0.0122 %FS
      - mod_dc at tt, extracted int1 and model
    * - Decimator words that differ from the model, unknown output bits
      - 0 and 0
@@ -199,14 +199,14 @@ The following table gives the binding rows.
      - 0
      - decimator_flow, routed on sky130hd
 
-The offset at the corners (at most 37.4 uV) meets the ±50 uV stretch row.
-The 3-sigma offset in mismatch (140.1 uV) and the SNDR (80.0 dB at the worst
+The offset at the corners (0.0 uV) meets the ±50 uV stretch row. The
+3-sigma offset in mismatch (95.8 uV) and the SNDR (81.9 dB at the worst
 corner, against 84 dB) do not meet theirs. The modulator's DC transfer has a
-gain of about 1.0017, because the drawn int1 moves about 0.23% more input
+gain of about 1.002, because the drawn int1 moves 0.2 to 0.26% more input
 charge than DAC charge a sample.
 
-The zero-input offset is one sinc3 word of the loop's idle pattern (0011
-with slips), which moves from one word to the next. The following table
+The zero-input offset is one sinc3 word of the loop's idle pattern, which
+now runs 0011 without slips from the 16th sample on at every corner. The following table
 gives the last full word of each zero-input run beside the word before it,
 and the loop's offset from the ±0.4 V runs, half the sum of their errors,
 which the idle pattern does not reach (CI, extracted int1).
@@ -214,9 +214,9 @@ which the idle pattern does not reach (CI, extracted int1).
 =========  ===============  ===============  ===============
 Corner     Last word        Word before      From ±0.4 V
 =========  ===============  ===============  ===============
-tt         36.6 uV          -15.3 uV         16.8 uV
-ss_cold    36.6 uV          3.1 uV           11.8 uV
-ff_hot     37.4 uV          51.9 uV          32.8 uV
+tt         0.0 uV           -6.1 uV          5.3 uV
+ss_cold    0.0 uV           -3.1 uV          -8.0 uV
+ff_hot     0.0 uV           0.0 uV           0.4 uV
 =========  ===============  ===============  ===============
 
 4.1 Chopped and unchopped offset
@@ -230,11 +230,11 @@ extracted int1, tt).
 ===================  ============  ============
 Chopper              Mean          Sigma
 ===================  ============  ============
-held in state 0      -1690.2 uV    6212.3 uV
-chopping             37.8 uV       34.1 uV
+held in state 0      843.2 uV      4311.9 uV
+chopping             0.8 uV        31.7 uV
 ===================  ============  ============
 
-Chopping divides the spread by 182. What is left comes from the mismatch of
+Chopping divides the spread by 136. What is left comes from the mismatch of
 the charge that the switches at the summing nodes and top plates release,
 which the chopper does not touch.
 
@@ -251,21 +251,36 @@ the same 512 samples. The following table gives the decimated outputs at tt
 Input (V)   Transistors (V)  Model (V)        Difference
                                               (%FS)
 ==========  ===============  ===============  ===============
--0.6        -0.6009987       -0.6013214       0.0403
--0.4        -0.4006966       -0.4008842       0.0235
-0           0.0000366        0                0.0046
-+0.4        +0.4007301       +0.4008842       0.0193
-+0.6        +0.6011269       +0.6012665       0.0175
+-0.6        -0.6010246       -0.6012108       0.0233
+-0.4        -0.4007172       -0.4008125       0.0119
+0           0                0                0
++0.4        +0.4007278       +0.4008255       0.0122
++0.6        +0.6010780       +0.6012383       0.0200
 ==========  ===============  ===============  ===============
 
 The agreement row holds -0.4, 0 and +0.4 V, where the largest difference is
-0.0235 %FS. On a -6 dBFS tone at 375 Hz over 2048 samples at tt, with a
+0.0122 %FS. On a -6 dBFS tone at 375 Hz over 2048 samples at tt, with a
 Hann window and the tone on bin 3 of eight in band, the transistors give an
 in-band SNDR of 82.15 dB and the noiseless model 83.88 dB on the same input
 (make tone, commit b6c4c0e, extracted int1, before the comparator's loads
 and the present solver settings). With four noise bins each record is one
 draw of the quantization noise, and the model reads 77.5 to 89.3 dB over 16
 starting phases of the same tone.
+
+The following table gives the same tone at each corner run, transistors
+beside the model (without noise unless named) on the same input, length
+and window.
+
+=============  ===========  ===========  ==============  ===========  =================================
+Corner         Transistors  Model        Model, 16       Model with   Run
+                                         phases          noise
+=============  ===========  ===========  ==============  ===========  =================================
+tt             82.15 dB     83.88 dB     77.5-89.3 dB    85.02 dB     make tone, commit b6c4c0e
+ss_cold        82.29 dB     88.03 dB     81.38-91.71 dB  83.00 dB     make tone CORNER=ss_cold, commit
+                                                                      17e9d2e, -20 C
+=============  ===========  ===========  ==============  ===========  =================================
+
+Both runs simulate the extracted int1 and decide every sample right.
 
 5. Error budget
 ===============
@@ -284,22 +299,22 @@ p2d switches, 0.42/0.15 N and 1/0.35 P          40 uV       38.7 uV at 0.42/0.35
 p1 top-plate switches, minimum gates            40 uV       38.8 uV (schematic, threshold step)
 chopped residual of ota1                        50 uV       2.1 uV (schematic, threshold step)
 ota2 offset over the gain of int1               20 uV       not measured
-root-sum-square plus 20 uV systematic           113 uV      140.1 uV (37.8 uV mean, CI)
+root-sum-square plus 20 uV systematic           113 uV      95.8 uV (0.8 uV mean, CI)
 ==============================================  ==========  ====================================
 
 The shares come from a threshold step on one device of each group at a
-time in int1_offset (design notes, section 5). The mean of 37.8 uV in
-mismatch and the nominal 23.7 to 24.0 uV of the drawn int1 come from the
-unequal wiring of int1_sc's top plates (design notes, sections 1.12 and
-1.17).
+time in int1_offset (design notes, section 5). The nominal offset of the
+drawn int1 is 1.7 to 1.9 uV and the mean in mismatch 0.8 uV, since the
+wiring of int1_sc's top plates and output tracks and of ota1's chopper
+clocks is balanced (design notes, section 1.23).
 
 The following table gives the gain.
 
 ==============================================  ==========  ====================================
 Term                                            Budget      Measured
 ==============================================  ==========  ====================================
-Cdac/Cs ratio in mismatch, 3 sigma              0.15%       0.043% (CI)
-Cs against Cdac charge of the drawn int1                    0.225% mean (CI)
+Cdac/Cs ratio in mismatch, 3 sigma              0.15%       0.037% (CI)
+Cs against Cdac charge of the drawn int1                    0.222% mean (CI)
 leak of x1 from the finite gain, 1/A0           0.1%        0.025% at 71.9 dB (CI)
 ==============================================  ==========  ====================================
 
@@ -370,36 +385,32 @@ The drawn cells have the areas and figures below (CI).
 Cell       Area         Own row
 =========  ===========  ===========================================
 ota1       4,681 um2    DC gain 72.1 to 73.8 dB
-int1_sc    68,333 um2   phase margin with ota1, 96.8 to 108.6 deg
-int1       93,328 um2   overshoot after the chop, 3.6 to 4.0%
+int1_sc    68,333 um2   phase margin with ota1, 96.5 to 108.3 deg
+int1       93,328 um2   overshoot after the chop, 3.5 to 3.8%
 =========  ===========  ===========================================
 
 The sinc3 decimator is 874 placed cells of sky130hd (163 flip-flops) on a
-148 um square die, routed by the stock OpenROAD flow in 204 s (CI).
+148 um square die, routed by the stock OpenROAD flow in 206 s (CI).
 
 8. State of sign-off
 ====================
 
 CI runs `signoff run` on signoff/rhoven.toml, ota1.toml, int1_sc.toml and
-int1.toml. The three drawn cells end in SIGNOFF PASS, and rhoven in
-SIGNOFF OPEN, because one project row fails and stands on signoff/pending.
-Every row of the specification is met. The three planted faults (the
+int1.toml, and all four end in SIGNOFF PASS. Every row of the
+specification and of the project is met. The three planted faults (the
 cascode bias of ota1, the missing output load of int1, a comb register of
 the decimator one bit short) are each caught by their rows, and a fourth,
 a Cdac plate joined to Cs, by LVS of int1_sc.
 
-The following table gives what stands on signoff/pending.
+The following table gives what stands on signoff/pending, two open
+findings and no row.
 
 =====================  ====================================================
 Item                   Reason
 =====================  ====================================================
-offset_nominal         The nominal offset of the drawn int1 reads 23.7 and
-                       24.0 uV at tt against the project's own 20 uV,
-                       from the unequal wiring of int1_sc's top plates.
 clockgen_devices       clockgen has 91 devices (82 MOS, 9 MIM) against
                        the 80 of its budget.
-held_state_one         chop_en can hold the chopper in state 0 only.
-ci_time                The CI run takes 31 minutes and 218 core-minutes
+ci_time                The CI run takes 35 minutes and 246 core-minutes
                        on 8 cores against the 30 minutes and 200
                        core-minutes that it aims at.
 =====================  ====================================================

@@ -302,7 +302,7 @@ on the schematic and the project's 20 uV. The
 leaves' own wiring is not balanced (sump 64.1 fF and sumn 61.7 fF to vss,
 outp 756 fF and outn 741 fF in all, and the input gate of ota1 couples
 1.2 fF to its own output on one side against 0.3 fF on the other). The row
-offset_nominal is open.
+offset_nominal was open until section 1.23.
 
 The following table gives int1_offset at tt (+--+) with int1_sc extracted,
 ota1 schematic and parts of int1_sc's wiring capacitance taken out of its
@@ -325,7 +325,7 @@ both outputs, 8.2 fF on the p side against 6.8 fF on the n side, which
 leaves a differential charge wherever the output common mode differs
 between the phases (not yet measured). The p2 clock also couples 71.2 aF to topp against 65.6 aF to topn,
 about 5 uV. The fix is to balance the top plates' neighbours in the array
-and the channels, which is not done yet.
+and the channels, which section 1.23 does.
 
 
 1.13 Wired schematics of ota1 and int1_sc
@@ -480,8 +480,8 @@ int1_gain, tt                      0.2276%                0.2275%
 In the channel under the ring the outp track lies next to the vss track and
 the outn track does not, so the output wiring is less balanced than before
 (outp 177.2 fF and outn 147.5 fF to vss, against 148.8 and 131.7 fF). The
-nominal offset still fell by 1.1 uV. Putting the vss track between the two
-output tracks in that channel would balance them, and is not yet done.
+nominal offset still fell by 1.1 uV. The vss track now runs between the two
+output tracks in that channel (section 1.23).
 
 The planted fault tests/faults/int1_sc_no_load.patch leaves the load out of
 both the schematic and the layout script. LVS still matches, and the noise
@@ -884,7 +884,7 @@ before (CI run of b9a0a65)                                       23.745, 23.991
 p2d PMOS 1 um                                                    23.079, 23.185
 and half the rows of int1_sc with the track order turned, vss    14.155, 14.400
 between the output-load tracks
-and the chopper clocks of ota1 side by side in the channels     10.411, 10.896
+and the chopper clocks of ota1 side by side in its channels      10.411, 10.896
 and the clock spines of ota1 innermost, vss beside the inputs    1.677, 1.916
 ===============================================================  ==============
 
@@ -924,7 +924,26 @@ summing node in place of 3411 and 3333 aF.
 extracted int1, 20 samples at tt) offset_mismatch reads 95.80 uV at
 3 sigma about a mean of 0.85 uV, sigma 31.65 uV, against 140.09 uV, mean
 37.79 uV and sigma 34.10 uV in the CI run of b9a0a65, and gain_error
-reads 0.259% against 0.268%.
+reads 0.259% against 0.268%. The CI run of 17e9d2e gives the same figures.
+The extracted int1 lists its devices in another order since the layout
+changed (44 of its 171 devices keep their place), so each device takes
+other mismatch draws on the same seeds, and the sigmas compare draws as
+well as circuits: the unchopped sigma of int1_held reads 4311.9 uV against
+6212.3 uV on the same seeds (section 5 gives the same effect for
+clockgen).
+
+**Tone at ss_cold.** make tone now takes a corner (CORNER=ss_cold). On
+the final circuit (commit 17e9d2e, extracted int1, 2048 samples of a
+-6 dBFS 375 Hz tone, Hann window, tone on bin 3 of eight in band, noise in
+bins 5 to 8) the transistors at ss_cold and -20 C read an in-band SNDR of
+82.29 dB with no wrong decision. On the same input, length and window the
+model reads 88.03 dB without noise and 83.00 dB with its noise, and 81.38
+to 91.71 dB without noise over 16 starting phases of the tone. The
+transistor figure lies 0.9 dB above the lowest phase. The run took
+3,200 s of CPU on one core (52 minutes, block runs of the model
+included). Finding 29's tone at that corner (-3 dBFS, 625 Hz, rectangular
+window, before the wider switch) read 76.9 dB against 81.5 dB for the
+noiseless model.
 
 **Held chopper.** chop_en holds the chopper in state 0 only. The
 specification asks for a bench with the chopper held in one phase, whose
@@ -936,65 +955,65 @@ is that bench, so held_state_one is no longer an open item.
 
 The whole modulator converts at every corner with the extracted int1. The
 figures below come from the mod_dc runs of the clean-clone CI run of commit
-b9a0a65 (512 samples after a supply ramp, sinc3 word over samples 130 to
+17e9d2e (512 samples after a supply ramp, sinc3 word over samples 130 to
 511, loaded comparator, trtol = 3 without device bypass), beside those of
-commit bb8d6f8 (trtol = 1, chgtol = 3e-15, no bypass), the fixed reference
-of every solver change.
+commit b9a0a65, before the balanced int1 and the wider p2d switch (section
+1.23).
 
 The following table gives the decimated DC error at each input and corner.
 
 =========  =========  ==============  =============  =============  =============
 Corner     vin (V)    vout (V)        error (%FS)    error (%FS),   power (uW)
-                                                     bb8d6f8
+                                                     b9a0a65
 =========  =========  ==============  =============  =============  =============
-tt         -0.6       -0.600999       -0.1248        -0.1279        89.72
-tt         -0.4       -0.400697       -0.0871        -0.0852        89.73
-tt         0          0.0000366       0.0046         0.0004         89.73
-tt         +0.4       0.400730        0.0913         0.0911         89.73
-tt         +0.6       0.601127        0.1409         0.1368         89.72
-ss_cold    -0.4       -0.400891       -0.1114        -0.1114        81.33
-ss_cold    0          0.0000366       0.0046         0.0038         81.32
-ss_cold    +0.4       0.400915        0.1144         0.1137         81.32
-ff_hot     -0.4       -0.400781       -0.0977        -0.1006        102.09
-ff_hot     0          0.0000374       0.0047         0.0039         102.09
-ff_hot     +0.4       0.400847        0.1059         0.1085         102.09
+tt         -0.6       -0.601025       -0.1281        -0.1248        89.71
+tt         -0.4       -0.400717       -0.0897        -0.0871        89.72
+tt         0          0               0              0.0046         89.73
+tt         +0.4       0.400728        0.0910         0.0913         89.73
+tt         +0.6       0.601078        0.1348         0.1409         89.72
+ss_cold    -0.4       -0.400740       -0.0925        -0.1114        81.32
+ss_cold    0          0               0              0.0046         81.32
+ss_cold    +0.4       0.400724        0.0905         0.1144         81.33
+ff_hot     -0.4       -0.400822       -0.1028        -0.0977        102.08
+ff_hot     0          0               0              0.0047         102.09
+ff_hot     +0.4       0.400823        0.1029         0.1059         102.08
 =========  =========  ==============  =============  =============  =============
 
-No run has a wrong decision or an unsettled dout, and every run took 325
-to 336 time points a sample. At ±0.4 and ±0.6 V every error lies within
-0.0041 %FS of bb8d6f8. The loop's offset from the ±0.4 V pair is 16.8 uV
-at tt, 11.8 uV at ss_cold and 32.8 uV at ff_hot, against 23.6, 9.2 and
-31.6 uV in bb8d6f8, all within the 10 uV guard. The error follows a gain
-of about 1.0017, which comes from the extracted int1, whose Cs charge
-exceeds its Cdac charge by about 0.23% (section 1.12). Power rose by
-0.35 uW at tt with the comparator's loads. Power includes the bench bias
-current times vdd.
+No run has a wrong decision or an unsettled dout, and every run took 331
+to 338 time points a sample. The error follows a gain of about 1.002,
+which comes from the extracted int1, whose Cs charge exceeds its Cdac
+charge by 0.2 to 0.26% (int1_charge_ratio_pct of the model bench, section
+1.12). At ss_cold the error fell from 0.114 to 0.091 %FS at ±0.4 V, the
+corner whose settling changed. The loop's offset from the ±0.4 V pair,
+half the sum of the two errors, is 5.3 uV at tt, -8.0 uV at ss_cold and
+0.4 uV at ff_hot, against 16.8, 11.8 and 32.8 uV in b9a0a65. Power
+includes the bench bias current times vdd.
 
-At zero input the last full sinc3 word reads 36.6, 36.6 and 37.4 uV at tt,
-ss_cold and ff_hot. The word before it in the same runs reads -15.3, 3.1
-and 51.9 uV, because the loop's idle pattern (0011 with slips) moves one
-word by up to 52 uV, so the zero-input figure is not held to the reference
-(in bb8d6f8 it read 0.0004, 0.0038 and 0.0039 %FS). With schematic leaves the same
-bench read 0 uV at every corner at zero input, because the loop settled
-into the 1010 limit cycle.
+At zero input the loop now runs the idle pattern 0011 without slips from
+the 16th sample on at every corner, so the last full sinc3 word reads 0 uV
+at tt, ss_cold and ff_hot, and the word before it -6.1, -3.1 and 0.0 uV.
+In b9a0a65 the pattern slipped and the last word read 36.6, 36.6 and
+37.4 uV, the word before it -15.3, 3.1 and 51.9 uV. The zero-input figure
+is therefore one word of an idle pattern and says less of the offset than
+the ±0.4 V pair does.
 
 The model runs beside each mod_dc run at tt and reads its decimated output
-at the same input. The following table gives both (CI run of b9a0a65,
+at the same input. The following table gives both (CI run of 17e9d2e,
 model without noise, extracted leaves and int1 for its block runs).
 
 ==========  ===============  ===============  ===============
 Input (V)   Transistors (V)  Model (V)        Difference
                                               (%FS)
 ==========  ===============  ===============  ===============
--0.6        -0.600999        -0.601321        0.0403
--0.4        -0.400697        -0.400884        0.0235
-0           0.0000366        0                0.0046
-+0.4        0.400730         0.400884         0.0193
-+0.6        0.601127         0.601266         0.0175
+-0.6        -0.601025        -0.601211        0.0233
+-0.4        -0.400717        -0.400813        0.0119
+0           0                0                0
++0.4        0.400728         0.400826         0.0122
++0.6        0.601078         0.601238         0.0200
 ==========  ===============  ===============  ===============
 
 The agreement row reads -0.4, 0 and +0.4 V, and the largest difference
-there is 0.0235 %FS.
+there is 0.0122 %FS, against 0.0235 %FS in b9a0a65.
 
 3. Offset extraction checks
 ===========================
@@ -1360,6 +1379,44 @@ host would need about 110 minutes in a good hour and up to 1.7 times that
 in a slow one, so it stays out of reach by analysis (ci_time on
 signoff/pending).
 
+4.8 CI run with the balanced int1
+---------------------------------
+
+The clean-clone CI run of commit 17e9d2e (empty HOME, CI=true, .ci/run)
+took 2091 s on 8 cores (35 minutes) and 245.6 core-minutes of CPU, against
+1863 s and 218.1 core-minutes for b9a0a65. It exited 0 with SIGNOFF PASS on
+rhoven, ota1, int1_sc and int1. The following table gives the time of each
+bench, timed as in section 4.7 (int1_offset from all 22 of its runs).
+
+=================  ======  ===============  ===========
+Bench              Runs    Each (s)         Sum (min)
+=================  ======  ===============  ===========
+mod_dc             11      824 to 928       161
+int1_offset        22      62 to 136        about 34
+int1_gain          20      25 to 47         about 12
+model              6       104 to 127       11
+int1_held          20      6 to 20          about 4
+int2_cm            8       21 to 35         3
+decimator_flow     1       206              3, on 2 cores
+int2_swing         6       2 to 24          1
+the other six      28      under 20         under 1 each
+=================  ======  ===============  ===========
+
+rhoven's rows took 1888 s and its planted faults 122 s. The five mod_dc
+runs of the agreement and offset rows started at 1.4 minutes and ended
+after 16.3 to 16.9, and the other six started at 17.0 to 18.7 minutes and
+ended by 32.8. The cells.spice of every mod_dc run folder holds the
+extracted int1 (852 capacitors in its subcircuit).
+
+A mod_dc run took 331 to 338 time points a sample against 325 to 336,
+so the mod_dc runs took about 11% more CPU for 1% more points, and
+int1_offset, whose deck did not change, took 62 to 136 s a run against 76
+to 96 s. That points to a slower hour of the host rather than to the
+circuit, but the old commit was not rerun in the same hour, so the cause
+is not shown. The run meets the 60 minutes of the budget and misses its
+aim of 30 minutes and 200 core-minutes by 5 minutes and 46 core-minutes
+(ci_time on signoff/pending).
+
 5. Offset in mismatch
 =====================
 
@@ -1509,14 +1566,14 @@ together with their two tracks in ota1's channels, one in each half, so
 the channels stay mirrored.
 
 The following table gives each drawn cell (clean-clone CI run of commit
-bb8d6f8, extracted).
+17e9d2e, extracted).
 
 =========  ===========  =======================================
 Cell       Area (um2)   Row
 =========  ===========  =======================================
 ota1       4681         ota1_dc_gain, 72.1 to 73.8 dB
-int1_sc    68333        int1_sc_pm, 96.8 to 108.6 deg
-int1       93328        int1_chop_overshoot, 3.6 to 4.0%
+int1_sc    68333        int1_sc_pm, 96.5 to 108.3 deg
+int1       93328        int1_chop_overshoot, 3.5 to 3.8%
 =========  ===========  =======================================
 
 Before the output load, the chop kicked x1 by 8.7% of its value on the
@@ -1530,17 +1587,13 @@ plate, and LVS of int1_sc fails with it.
 ================
 
 These problems are open. All but the spread of the clockgen delays and the
-balance of the output tracks are on signoff/pending.
+tone at ff_hot are on signoff/pending.
 
-- The nominal offset of the drawn int1 reads 23.7 and 24.0 uV against the
-  project's 20 uV (sections 1.12 and 1.17).
-- In the channel under the dummy ring of int1_sc, the outp track lies next
-  to vss and the outn track does not (section 1.17).
 - clockgen has 91 devices (82 MOS, 9 MIM) against the 80 of its budget.
 - The 3 ns delays of clockgen spread from 1.7 ns at ff_hot to 6.8 ns at
   ss_cold, because they come from short-channel PMOS devices.
-- The held-chopper bench holds state 0 only, because chop_en cannot hold
-  state 1.
-- The CI run takes 113 minutes and 791 core-minutes on 8 cores against the
-  30 minutes and 200 core-minutes that it aims at, because a modulator run
-  keeps about 650 time points a sample (section 4).
+- A transistor tone at ff_hot reads about 10 dB under the model on the same
+  input (design review, finding 39), which is not yet traced.
+- The CI run takes 35 minutes and 245.6 core-minutes on 8 cores against the
+  30 minutes and 200 core-minutes that it aims at, with a modulator run at
+  331 to 338 time points a sample (section 4.8).

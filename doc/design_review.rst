@@ -78,7 +78,8 @@ and the test or run that covers it. A row whose run is not built yet says so.
      - chop_en input on clockgen and the modulator, low holds state 0.
      - clockgen_tran (chop_edges_held, both directions after release);
        int1_held in mismatch with the chopper held in state 0, and the goal
-       held_ratio. State 1 cannot be held and is not run
+       held_ratio. State 1 cannot be held and is not run; the
+       specification asks for one held phase (design notes, section 1.23)
    * - R7
      - In p1 the feedback factor of int1 is about 0.94 and the crossover
        about 3.4 times higher than in p2, so 60 degrees in p2 can be 27 in
@@ -140,7 +141,9 @@ Two more cases were found by reading the plan. Both held for it.
      - The model takes each OTA's gain against differential output over the
        full swing, and its large-step settling, at every SNDR corner and
        temperature, from extracted ota1.
-     - Not built yet (model), listed in signoff/pending.
+     - The model bench at every corner and both temperatures
+       (a1_gain_min_db, int1_settled_fs), and make tone at ss_cold
+       (design notes, section 1.23)
    * - S2
      - ota1 and int1_sc are drawn as separate leaves, so the summing-node,
        output, CMFB and clock wires between them are never drawn or
@@ -343,10 +346,14 @@ says so and names the run that will cover it.
        which costs the model 1.5 to 3 dB of SNDR there, and a 2048-sample
        transistor tone read 4.6 dB under the noiseless model.
      - serious
-     - Not built yet. The settling of int1 at that corner is to be traced
-       and mended in schematic and layout alike.
-     - int1_settled_fs of the model bench at every corner and make tone at
-       ss_cold beside the model's spread will cover it.
+     - The p2d PMOS, which alone conducts at that corner, is 1/0.35 in
+       place of 0.42/0.35 in schematic and layout alike (time constant
+       about 320 to 170 ns). The model fits the input and DAC charge gains
+       to its step runs, which share one DAC sign, so that their ratio no
+       longer reads as a share that changes with the step.
+     - int1_settled_fs and the shares of the model bench at every corner,
+       and make tone CORNER=ss_cold beside the model's 16 phases (82.29 dB
+       against 81.38 to 91.71 dB, design notes, section 1.23)
 
 5. Review after the first CPU cuts
 ==================================
