@@ -130,7 +130,7 @@ sim: venv cells layout
 CORNER ?= tt
 
 tone: venv cells layout
-	@echo "tone at $(CORNER): 2048 samples on transistors and the model, 75 to 95 minutes on one core"
+	@echo "tone at $(CORNER): 2048 samples on transistors and the model, 53 core-minutes at ss_cold on one core"
 	signoff sim signoff/sim/mod_tone.toml tone --corner $(CORNER) --out build/tone/$(CORNER) -j 1
 
 # ------------------------------------------------------------------------------
