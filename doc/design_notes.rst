@@ -824,8 +824,15 @@ The remaining 0.0005 does not depend on the switch, since ten times both
 halves read the same, and is of the size that ota1's 67 dB at that corner
 leaves. On the drawn int1_sc the time constant at
 ss_cold and -20 C is about 170 ns, and the step reads 0.99958 at the end of
-p2 (model step deck, signoff sim of the model at ss_cold). Its charge
-mismatch is part of offset_mismatch, which fell (below).
+p2 (model step deck, signoff sim of the model at ss_cold). On the
+schematic the full-scale step reads 0.99936 with the 1 um PMOS against
+0.99771 with 0.42 um (the three step decks at ss_cold and -20 C run by hand
+on the xschem netlists of bias, ota1 and int1_sc, junction areas of the
+1 um device kept in the 0.42 um copy). signoff sim --schematic of the
+model bench stops, because the cells.spice that it writes defines int1_sc
+and ota1 twice, once as leaves and once again after the int1 wrapper, and
+the model refuses a netlist with two definitions of a cell. The p2d
+switch's charge mismatch is part of offset_mismatch, which fell (below).
 
 **Settling shares in the model.** With the wider switch the model at
 ss_cold and -20 C read 77.59 dB, under the 78 dB row, where it had read
