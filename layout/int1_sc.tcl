@@ -303,12 +303,19 @@ set net_order [concat $shared_low $middle $shared_high]
 # transistor rows and the upper half of the array) take the middle in the
 # opposite order, which puts the other half of every pair lower there, so
 # that over the cell each half crosses the same tracks.
-set turned_rows {2 3 9 10 11}
+set ring_row [expr {[llength $rows] - [llength $array_rows]}]
+set turned_rows {}
+for {set r 0} {$r < $ring_row} {incr r} {
+    if {[lindex $rows $r 0] eq "vdd"} { lappend turned_rows $r }
+}
+for {set r 3} {$r < 6} {incr r} {
+    lappend turned_rows [expr {$ring_row + 1 + $r}]
+}
 set turned_order [concat $shared_low [lreverse $middle] $shared_high]
 
 # Under the dummy ring, the tracks of the output load take vss between them,
 # so that each has vss on one side.
-set channel_order(5) {outn vss outp}
+set channel_order($ring_row) {outn vss outp}
 
 # ------------------------------------------------------------------------------
 # Row geometry
