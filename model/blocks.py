@@ -533,15 +533,20 @@ def comparator_job(folder, header, netlist):
     return deck, lambda text: read_comparator(text, deck.name, count)
 
 
+def step_charges(steps, cs, cdac, cint):
+    """Input charge cs * u / cint and DAC charge -dac * cdac * ref / cint (V) of each step run."""
+    return np.array([[cs * step["u_held"] / cint, -step["dac"] * cdac * step["ref_held"] / cint]
+                     for step in steps])
+
+
 def charge_gains(steps, cs, cdac, cint):
     """Gains of the input charge and of the DAC charge, fitted to the step runs.
 
-    x_end - x_start = g_in * cs * u / cint - g_dac * dac * cdac * ref / cint,
+    x_end - x_start = g_in * input charge + g_dac * DAC charge (step_charges),
     least squares over the steps, which must not all hold u and the DAC charge in
     one ratio.
     """
-    charges = np.array([[cs * step["u_held"] / cint, -step["dac"] * cdac * step["ref_held"] / cint]
-                        for step in steps])
+    charges = step_charges(steps, cs, cdac, cint)
     moved = np.array([step["x_end"] - step["x_start"] for step in steps])
     if len(steps) < 2 or np.linalg.matrix_rank(charges, tol=1e-6 * np.abs(charges).max()) < 2:
         raise BlockFailed("the step runs cannot tell the input charge from the DAC charge")
@@ -562,10 +567,10 @@ def integrator_parameters(caps, dc, steps, noise_p2, noise_p1):
     gain_in, gain_dac = charge_gains(steps, caps["cs"], caps["cdac"], caps["cint"])
     ratio = gain_in / gain_dac
     inputs, settled, ideals = [], [], []
-    for step in steps:
+    for step, (charge_in, charge_dac) in zip(steps, step_charges(steps, caps["cs"], caps["cdac"], caps["cint"])):
         _, ideal = settled_fraction(step["x_start"], step["x_end"], step["u_held"], step["ref_held"],
                                     step["dac"], caps["cs"], caps["cdac"], caps["cint"])
-        scaled = (ratio * caps["cs"] * step["u_held"] - step["dac"] * caps["cdac"] * step["ref_held"]) / caps["cint"]
+        scaled = ratio * charge_in + charge_dac
         inputs.append(ideal * caps["cint"] / caps["cs"])
         settled.append((step["x_end"] - step["x_start"]) / scaled)
         ideals.append(ideal)
