@@ -151,13 +151,15 @@ def agreement_pct_fs(transistor, model):
 # Bench
 # ------------------------------------------------------------------------------
 
+def environment():
+    """Run folder, header, netlist, vdd and temperature that signoff gives a command bench."""
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd, temp_c = environment()
     vin = float(os.environ["SIGNOFF_VIN"])
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ["SIGNOFF_CORNER"]
 
     write_run(folder, vin, header, netlist)

@@ -13,9 +13,7 @@ make no noise in a transient, so the model runs without noise too, and the
 model's figure with its noise is printed beside them.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -65,11 +63,7 @@ def write_run(folder, header, netlist):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    folder, header, netlist, vdd, temp_c = mod_dc.environment()
 
     run = folder / "mod_tone"
     write_run(run, header, netlist)
