@@ -125,13 +125,19 @@ sim: venv cells layout
 	@echo "deck and log in build/sim/spec/mod_dc/, figures at the end"
 	signoff sim signoff/sim/mod_dc.toml mod_dc --corner tt --at vin=$(VIN) --out build/sim -j 1
 
-# model beside the transistors on a -6 dBFS tone, 2048 samples at one corner
-# (CORNER = tt, ss_cold or ff_hot)
+# model beside the transistors on a tone at one corner (CORNER = tt, ss_cold or ff_hot),
+# LEVEL in dBFS, FREQ in Hz (moved to the nearest bin), SAMPLES long, CHOP = 0 holds the chopper
 CORNER ?= tt
+LEVEL ?= -6
+FREQ ?= 375
+SAMPLES ?= 2048
+CHOP ?= 1
+TONE_RUN = build/tone/$(CORNER)_$(SAMPLES)_$(LEVEL)dB_$(FREQ)Hz_chop$(CHOP)
 
 tone: venv cells layout
-	@echo "tone at $(CORNER): 2048 samples on transistors and the model, 53 core-minutes at ss_cold on one core"
-	signoff sim signoff/sim/mod_tone.toml tone --corner $(CORNER) --out build/tone/$(CORNER) -j 1
+	@echo "tone at $(CORNER): $(SAMPLES) samples on transistors and the model, 53 core-minutes for 2048 at ss_cold on one core"
+	signoff sim signoff/sim/mod_tone.toml tone --corner $(CORNER) --at level=$(LEVEL) --at freq=$(FREQ) \
+		--at samples=$(SAMPLES) --at chop=$(CHOP) --out $(TONE_RUN) -j 1
 
 # ------------------------------------------------------------------------------
 # Crossings outside CI
