@@ -126,17 +126,19 @@ foreach unit {3 4} {
     slot M2_$unit nfet_01v8_lvt 5 1 tail gn fp
 }
 
-# choppers, the b side mirrors the a side
+# choppers, the b side mirrors the a side. In the n row the output devices
+# turn op and on to the ends of the row, so that the columns beside the input
+# devices are outputs, which stay on one side of the OTA in both states.
 set chop_n_a [concat \
-    [fingers Mco0an nfet_01v8_lvt 2 0.15 1 outp ch0d op] \
-    [fingers Mco1an nfet_01v8_lvt 2 0.15 1 outn ch1d op] \
+    [fingers Mco0an nfet_01v8_lvt 2 0.15 1 op ch0d outp] \
+    [fingers Mco1an nfet_01v8_lvt 2 0.15 1 op ch1d outn] \
     [fingers Mci0an nfet_01v8_lvt $chop_n_w $chop_n_l $chop_n_nf inp ch0 gp] \
     [fingers Mci1an nfet_01v8_lvt $chop_n_w $chop_n_l $chop_n_nf inp ch1 gn]]
 set chop_n_b [concat \
     [fingers Mci1bn nfet_01v8_lvt $chop_n_w $chop_n_l $chop_n_nf gp ch1 inn] \
     [fingers Mci0bn nfet_01v8_lvt $chop_n_w $chop_n_l $chop_n_nf gn ch0 inn] \
-    [fingers Mco1bn nfet_01v8_lvt 2 0.15 1 on ch1d outp] \
-    [fingers Mco0bn nfet_01v8_lvt 2 0.15 1 on ch0d outn]]
+    [fingers Mco1bn nfet_01v8_lvt 2 0.15 1 outp ch1d on] \
+    [fingers Mco0bn nfet_01v8_lvt 2 0.15 1 outn ch0d on]]
 set chop_p_a [concat \
     [fingers Mco0ap pfet_01v8_lvt 4 0.35 1 outp ch0db op] \
     [fingers Mco1ap pfet_01v8_lvt 4 0.35 1 outn ch1db op]]
@@ -167,28 +169,41 @@ set shared_low  {vbcp vbp vdd}
 set shared_high {vss vbn vbcn cmfb tail ch0 ch1 ch0d ch1d ch0db ch1db}
 set shared [concat $shared_low $shared_high]
 
-# Pairs from the inside out, the p half left of the axis.
+# The p half of each pair lies left of the axis, and the pairs take spines from
+# the axis out in the order below.
+#
+# The chopper swaps gp and gn between the summing nodes (inp, inn), and op and
+# on between the outputs (outp, outn), at every chop. A capacitance from a
+# chopped node to a fixed one on the other side of the OTA, gp to outp or inp to
+# op, turns from feedback into positive feedback at each chop, so that the
+# integrator's gain changes with the chopper state, and one from gp to op moves
+# charge onto the summing nodes at each chop in proportion to x1. The inputs
+# therefore take the outermost spines, so that no other track passes under
+# them or under the risers that take them up past the cell in int1, the outputs
+# the next ones in, and fn keeps the spines of gp and op apart.
 set pairs {
-    inp  inn
+    sn   sp
     gp   gn
+    fn   fp
     op   on
     outp outn
-    fn   fp
-    sn   sp
+    inp  inn
 }
 
 set ports {vdd vss inp inn outp outn cmfb vbn vbp vbcn vbcp
            ch0 ch0d ch0db ch1 ch1d ch1db}
 
-# The tracks of every channel mirror each other about the middle pair, so that
-# both halves of a pair have the same neighbours and pick up the same clock
-# charge, which would otherwise read as offset. Quiet nets sit next to the
-# outermost pair.
-set middle {}
-foreach {left right} $pairs {
-    set middle [concat [list $left] $middle [list $right]]
+# Tracks from the bottom of each channel up. A stub crosses every track above
+# its own, and in the chopper row the input and output halves of the chopper
+# share one channel, so the input side takes the lower tracks, vss runs between
+# the two sides, and op and on, whose stubs would cross the input tracks, take
+# the top. The input tracks, whose stubs cross outp and outn alike, stay
+# mirrored about the middle of their group.
+set net_order [concat $shared_low {sn fn gp inp inn gn fp sp vss outp outn op on} \
+    [lsearch -all -inline -not -exact $shared_high vss]]
+if {[lsort $net_order] ne [lsort [concat $shared $pairs]]} {
+    error "net_order does not hold every net once"
 }
-set net_order [concat $shared_low $middle $shared_high]
 
 # ------------------------------------------------------------------------------
 # Row geometry
@@ -412,6 +427,12 @@ foreach key [array names track_y] {
     }
     rect metal3 [expr {$reach_min($key) - $half_track}] [expr {$ty - $half_track}] \
         [expr {$reach_max($key) + $half_track}] [expr {$ty + $half_track}]
+}
+
+# The output spines reach down as far as the input spines, so that they stand
+# between each input spine and op or on over its whole length.
+foreach output {outp outn} input {inp inn} {
+    lappend spine_ys($output) [lindex [lsort -real $spine_ys($input)] 0]
 }
 
 # A port that no device uses still gets a short spine for its label.
