@@ -285,15 +285,20 @@ def charge_ratio_run(time, x1, latch, up, down, vdd, early=20e-9):
 
     x1 is read early before each falling edge of latch, so that the next
     phase's charge is not in it, and up and down mark the 8 samples of each
-    full-scale half.
+    full-scale half. A step counts when both its ends lie in one half: the
+    last step of each half holds the middle of p2 in which the input moves to
+    the next half, and the input's move kicks x1 by about 2.6 mV a volt, which
+    is no charge of the sample. That leaves 7 steps in each half.
     """
     edges = crossings(time, latch, vdd / 2, rising=False) - early
     states = np.interp(edges, time, x1)
     steps = np.diff(states)
-    up_steps = np.interp(edges, time, up)[:-1] > 0.5
-    down_steps = np.interp(edges, time, down)[:-1] > 0.5
-    if np.count_nonzero(up_steps) != 8 or np.count_nonzero(down_steps) != 8:
+    marked_up = np.interp(edges, time, up) > 0.5
+    marked_down = np.interp(edges, time, down) > 0.5
+    up_steps = marked_up[:-1] & marked_up[1:]
+    down_steps = marked_down[:-1] & marked_down[1:]
+    if np.count_nonzero(up_steps) != 7 or np.count_nonzero(down_steps) != 7:
         raise BadWaveform(f"{np.count_nonzero(up_steps)} full-scale steps up and "
-                          f"{np.count_nonzero(down_steps)} down, 8 each expected")
+                          f"{np.count_nonzero(down_steps)} down, 7 each expected")
     mean = float(np.mean(states[:-1][up_steps | down_steps]))
     return mean, charge_ratio_error(steps[up_steps], steps[down_steps])

@@ -153,6 +153,8 @@ def main():
     told = {name: os.environ.get(f"SIGNOFF_{name.upper()}", value) for name, value in DEFAULT.items()}
     tone = setting(told["level"], told["freq"], told["samples"])
     chop = int(float(told["chop"]))
+    if chop not in (0, 1):
+        raise loop.BadParameters(f"chop = {told['chop']}: 1 chops, 0 holds the chopper")
 
     run = folder / "mod_tone"
     write_run(run, header, netlist, tone, chop)

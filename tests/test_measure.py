@@ -320,3 +320,17 @@ def test_charge_ratio_run_reads_the_marked_steps():
     assert error == pytest.approx(0.002, abs=1e-9)
     with pytest.raises(measure.BadWaveform):
         measure.charge_ratio_run(time, x1, latch, up, 0 * down, VDD, early=0.0)
+
+
+def test_charge_ratio_run_leaves_out_the_step_in_which_the_input_moves():
+    # the last step of each half carries the kick of the input's move to the next half
+    steps = np.concatenate([np.full(7, 0.5e-3), [4.6e-3], np.full(7, -0.3e-3), [-2.4e-3]])
+    states = np.concatenate([[0.0], np.cumsum(steps)])
+    time = np.linspace(0, 17 * 2 * PERIOD, 17 * 400 + 1)
+    sample = np.floor(time / (2 * PERIOD)).astype(int)
+    latch = np.where((time % (2 * PERIOD)) < PERIOD, VDD, 0.0)
+    x1 = states[np.clip(sample, 0, 16)]
+    up = ((sample >= 0) & (sample < 8)).astype(float)
+    down = ((sample >= 8) & (sample < 16)).astype(float)
+    mean, error = measure.charge_ratio_run(time, x1, latch, up, down, VDD, early=0.0)
+    assert error == pytest.approx(0.002, abs=1e-9)
