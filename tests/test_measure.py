@@ -306,9 +306,9 @@ def test_wrdata_columns():
     assert list(second) == [1.8, 0.0, 0.9]
 
 
-def test_charge_ratio_run_reads_the_marked_steps():
-    # a 0.2% charge ratio error moves x1 by +-0.4 mV a step, and 0.1 mV of offset rides on both
-    steps = np.concatenate([np.full(8, 0.5e-3), np.full(8, -0.3e-3)])
+def marked_run(steps):
+    """An int1_gain record: x1 moving by each step once a sample, the first 8 samples marked up
+    and the next 8 down."""
     states = np.concatenate([[0.0], np.cumsum(steps)])
     time = np.linspace(0, 17 * 2 * PERIOD, 17 * 400 + 1)
     sample = np.floor(time / (2 * PERIOD)).astype(int)
@@ -316,6 +316,12 @@ def test_charge_ratio_run_reads_the_marked_steps():
     x1 = states[np.clip(sample, 0, 16)]
     up = ((sample >= 0) & (sample < 8)).astype(float)
     down = ((sample >= 8) & (sample < 16)).astype(float)
+    return time, x1, latch, up, down
+
+
+def test_charge_ratio_run_reads_the_marked_steps():
+    # a 0.2% charge ratio error moves x1 by +-0.4 mV a step, and 0.1 mV of offset rides on both
+    time, x1, latch, up, down = marked_run(np.concatenate([np.full(8, 0.5e-3), np.full(8, -0.3e-3)]))
     mean, error = measure.charge_ratio_run(time, x1, latch, up, down, VDD, early=0.0)
     assert error == pytest.approx(0.002, abs=1e-9)
     with pytest.raises(measure.BadWaveform):
@@ -325,12 +331,6 @@ def test_charge_ratio_run_reads_the_marked_steps():
 def test_charge_ratio_run_leaves_out_the_step_in_which_the_input_moves():
     # the last step of each half carries the kick of the input's move to the next half
     steps = np.concatenate([np.full(7, 0.5e-3), [4.6e-3], np.full(7, -0.3e-3), [-2.4e-3]])
-    states = np.concatenate([[0.0], np.cumsum(steps)])
-    time = np.linspace(0, 17 * 2 * PERIOD, 17 * 400 + 1)
-    sample = np.floor(time / (2 * PERIOD)).astype(int)
-    latch = np.where((time % (2 * PERIOD)) < PERIOD, VDD, 0.0)
-    x1 = states[np.clip(sample, 0, 16)]
-    up = ((sample >= 0) & (sample < 8)).astype(float)
-    down = ((sample >= 8) & (sample < 16)).astype(float)
+    time, x1, latch, up, down = marked_run(steps)
     mean, error = measure.charge_ratio_run(time, x1, latch, up, down, VDD, early=0.0)
     assert error == pytest.approx(0.002, abs=1e-9)
