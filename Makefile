@@ -135,7 +135,7 @@ CHOP ?= 1
 TONE_RUN = build/tone/$(CORNER)_$(SAMPLES)_$(LEVEL)dB_$(FREQ)Hz_chop$(CHOP)
 
 tone: venv cells layout
-	@echo "tone at $(CORNER): $(SAMPLES) samples on transistors and the model, 53 core-minutes for 2048 at ss_cold on one core"
+	@echo "tone at $(CORNER): $(SAMPLES) samples on transistors and the model, about 33 core-minutes for 2048 and 64 for 4096 at ff_hot"
 	signoff sim signoff/sim/mod_tone.toml tone --corner $(CORNER) --at level=$(LEVEL) --at freq=$(FREQ) \
 		--at samples=$(SAMPLES) --at chop=$(CHOP) --out $(TONE_RUN) -j 1
 

@@ -109,7 +109,7 @@ The limits are the specification's. Corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V,
 85 C, low resistors and capacitors). Rows with two temperatures run at -20
 and 85 C at each corner. Every figure comes from the clean-clone CI run of
-commit 17e9d2e, started on 21 December 2026 (CI), unless its row names
+commit 8da749d, started on 21 December 2026 (CI), unless its row names
 another run, and each row names its netlist.
 
 The following table gives the binding rows.
@@ -128,11 +128,11 @@ The following table gives the binding rows.
      - mod_dc, extracted int1
    * - Offset in mismatch, 3 sigma about the mean
      - within ±200 uV
-     - 95.8 uV (mean 0.8 uV, sigma 31.7 uV)
+     - 96.0 uV (mean -0.1 uV, sigma 32.0 uV)
      - int1_offset, extracted int1, 20 samples at tt
    * - Gain error in mismatch, 3 sigma about the mean
      - within ±0.5%
-     - 0.259% (mean 0.222%, sigma 0.012%)
+     - 0.066% (mean 0.029%, sigma 0.012%)
      - int1_gain, extracted int1, 20 samples at tt
    * - ota1 DC gain
      - at least 60 dB
@@ -144,7 +144,7 @@ The following table gives the binding rows.
      - int1_ac, extracted ota1 and int1_sc
    * - ota1 phase margin, hold phase
      - at least 45 deg
-     - 86.9 to 89.1 deg
+     - 86.6 to 88.9 deg
      - int1_ac, extracted ota1 and int1_sc
    * - ota1 common-mode phase margin
      - at least 45 deg
@@ -168,7 +168,7 @@ The following table gives the binding rows.
      - model, block runs of the extracted ota1 and int1_sc
    * - SNDR, -6 dBFS 100 Hz tone, DC to 1 kHz
      - at least 78 dB
-     - 81.9 to 83.1 dB
+     - 81.6 to 83.3 dB
      - model, block runs of the extracted ota1 and int1_sc
    * - Power at tt, clock generator and bias current included
      - at most 150 uW
@@ -176,15 +176,15 @@ The following table gives the binding rows.
      - mod_dc, extracted int1
    * - DC error at ±0.4 and ±0.6 V, tt
      - within ±0.5 %FS
-     - -0.128 to 0.135 %FS
+     - -0.009 to 0.010 %FS
      - mod_dc, extracted int1
    * - DC error at ±0.4 V, every corner
      - within ±0.5 %FS
-     - -0.103 to 0.103 %FS
+     - -0.015 to 0.014 %FS
      - mod_dc, extracted int1
    * - Model against transistors at -0.4, 0 and +0.4 V, tt
      - within 0.1 %FS
-     - 0.0122 %FS
+     - 0.0024 %FS
      - mod_dc at tt, extracted int1 and model
    * - Decimator words that differ from the model, unknown output bits
      - 0 and 0
@@ -200,10 +200,11 @@ The following table gives the binding rows.
      - decimator_flow, routed on sky130hd
 
 The offset at the corners (0.0 uV) meets the ±50 uV stretch row. The
-3-sigma offset in mismatch (95.8 uV) and the SNDR (81.9 dB at the worst
+3-sigma offset in mismatch (96.0 uV) and the SNDR (81.6 dB at the worst
 corner, against 84 dB) do not meet theirs. The modulator's DC transfer has a
-gain of about 1.002, because the drawn int1 moves 0.2 to 0.26% more input
-charge than DAC charge a sample.
+gain within 0.03% of one at every corner, since the drawn int1 moves only
+0.02 to 0.04% more input charge than DAC charge a sample (design notes,
+section 1.24).
 
 The zero-input offset is one sinc3 word of the loop's idle pattern, which
 now runs 0011 without slips from the 16th sample on at every corner. The following table
@@ -214,9 +215,9 @@ which the idle pattern does not reach (CI, extracted int1).
 =========  ===============  ===============  ===============
 Corner     Last word        Word before      From ±0.4 V
 =========  ===============  ===============  ===============
-tt         0.0 uV           -6.1 uV          5.3 uV
-ss_cold    0.0 uV           -3.1 uV          -8.0 uV
-ff_hot     0.0 uV           0.0 uV           0.4 uV
+tt         0.0 uV           -7.6 uV          -6.1 uV
+ss_cold    0.0 uV           -4.6 uV          -3.1 uV
+ff_hot     0.0 uV           0.0 uV           1.5 uV
 =========  ===============  ===============  ===============
 
 4.1 Chopped and unchopped offset
@@ -230,11 +231,11 @@ extracted int1, tt).
 ===================  ============  ============
 Chopper              Mean          Sigma
 ===================  ============  ============
-held in state 0      843.2 uV      4311.9 uV
-chopping             0.8 uV        31.7 uV
+held in state 0      843.8 uV      4311.2 uV
+chopping             -0.1 uV       32.0 uV
 ===================  ============  ============
 
-Chopping divides the spread by 136. What is left comes from the mismatch of
+Chopping divides the spread by 135. What is left comes from the mismatch of
 the charge that the switches at the summing nodes and top plates release,
 which the chopper does not touch.
 
@@ -251,36 +252,40 @@ the same 512 samples. The following table gives the decimated outputs at tt
 Input (V)   Transistors (V)  Model (V)        Difference
                                               (%FS)
 ==========  ===============  ===============  ===============
--0.6        -0.6010246       -0.6012108       0.0233
--0.4        -0.4007172       -0.4008125       0.0119
+-0.6        -0.6000740       -0.6000679       0.0008
+-0.4        -0.4000381       -0.4000488       0.0013
 0           0                0                0
-+0.4        +0.4007278       +0.4008255       0.0122
-+0.6        +0.6010780       +0.6012383       0.0200
++0.4        +0.4000259       +0.4000450       0.0024
++0.6        +0.6000801       +0.6000542       0.0032
 ==========  ===============  ===============  ===============
 
 The agreement row holds -0.4, 0 and +0.4 V, where the largest difference is
-0.0122 %FS. On a -6 dBFS tone at 375 Hz over 2048 samples at tt, with a
-Hann window and the tone on bin 3 of eight in band, the transistors give an
-in-band SNDR of 82.15 dB and the noiseless model 83.88 dB on the same input
-(make tone, commit b6c4c0e, extracted int1, before the comparator's loads
-and the present solver settings). With four noise bins each record is one
-draw of the quantization noise, and the model reads 77.5 to 89.3 dB over 16
-starting phases of the same tone.
+0.0024 %FS.
 
-The following table gives the same tone at each corner run, transistors
-beside the model (without noise unless named) on the same input, length
-and window.
+The following table gives a -6 dBFS tone at 375 Hz at each corner run on
+transistors (extracted int1, chopping, no noise in a transient) beside the
+model on the same input, length and Hann window: without noise, over 16
+starting phases of the tone without noise, and with its noise over 16
+seeds, as median and spread (make tone at commit 8da749d, design notes,
+section 1.24). No run made a wrong decision.
 
-=============  ===========  ===========  ==============  ===========  =================================
-Corner         Transistors  Model        Model, 16       Model with   Run
-                                         phases          noise
-=============  ===========  ===========  ==============  ===========  =================================
-tt             82.15 dB     83.88 dB     77.5-89.3 dB    85.02 dB     make tone, commit b6c4c0e
-ss_cold        82.29 dB     88.03 dB     81.38-91.71 dB  83.00 dB     make tone CORNER=ss_cold, commit
-                                                                      17e9d2e, -20 C
-=============  ===========  ===========  ==============  ===========  =================================
+==============  =======  ===========  ===========  ============  ====================
+Corner          Samples  Transistors  Model        Model, 16     Model with noise,
+                         (dB)         (dB)         phases (dB)   16 seeds (dB)
+==============  =======  ===========  ===========  ============  ====================
+ff_hot, 85 C    2048     83.25        87.05        78.57-87.05   82.33 (75.22-89.68)
+ff_hot, 85 C    4096     84.65        86.62        80.79-88.99   83.42 (80.44-85.36)
+tt, 27 C        4096     83.34        85.06        79.48-88.82   82.79 (78.31-85.29)
+ss_cold, -20 C  2048     86.85        85.73        79.65-91.02   84.23 (78.69-88.63)
+==============  =======  ===========  ===========  ============  ====================
 
-Both runs simulate the extracted int1 and decide every sample right.
+The transistors read 0.5 to 2.6 dB above the model's median with noise.
+The runs are make tone with CORNER=ff_hot (2048 and 4096 samples),
+CORNER=tt SAMPLES=4096 and CORNER=ss_cold. The in-band figure of a tone
+over a few thousand samples is one draw of the quantization noise, hence
+the model's spread. A rectangular window is not used: its in-band bins
+carry the change of x1 over the record, which moves the figure by up to
+40 dB from one starting sample to the next (design notes, section 1.24).
 
 5. Error budget
 ===============
@@ -299,14 +304,14 @@ p2d switches, 0.42/0.15 N and 1/0.35 P          40 uV       38.7 uV at 0.42/0.35
 p1 top-plate switches, minimum gates            40 uV       38.8 uV (schematic, threshold step)
 chopped residual of ota1                        50 uV       2.1 uV (schematic, threshold step)
 ota2 offset over the gain of int1               20 uV       not measured
-root-sum-square plus 20 uV systematic           113 uV      95.8 uV (0.8 uV mean, CI)
+root-sum-square plus 20 uV systematic           113 uV      96.0 uV (-0.1 uV mean, CI)
 ==============================================  ==========  ====================================
 
 The shares come from a threshold step on one device of each group at a
 time in int1_offset (design notes, section 5). The nominal offset of the
-drawn int1 is 1.7 to 1.9 uV and the mean in mismatch 0.8 uV, since the
+drawn int1 is 0.1 and -0.04 uV and the mean in mismatch -0.1 uV, since the
 wiring of int1_sc's top plates and output tracks and of ota1's chopper
-clocks is balanced (design notes, section 1.23).
+clocks is balanced (design notes, sections 1.23 and 1.24).
 
 The following table gives the gain.
 
@@ -314,7 +319,7 @@ The following table gives the gain.
 Term                                            Budget      Measured
 ==============================================  ==========  ====================================
 Cdac/Cs ratio in mismatch, 3 sigma              0.15%       0.037% (CI)
-Cs against Cdac charge of the drawn int1                    0.222% mean (CI)
+Cs against Cdac charge of the drawn int1                    0.029% mean (CI)
 leak of x1 from the finite gain, 1/A0           0.1%        0.025% at 71.9 dB (CI)
 ==============================================  ==========  ====================================
 
@@ -386,7 +391,7 @@ Cell       Area         Own row
 =========  ===========  ===========================================
 ota1       4,681 um2    DC gain 72.1 to 73.8 dB
 int1_sc    68,333 um2   phase margin with ota1, 96.5 to 108.3 deg
-int1       93,328 um2   overshoot after the chop, 3.5 to 3.8%
+int1       93,328 um2   overshoot after the chop, 3.5 to 3.7%
 =========  ===========  ===========================================
 
 The sinc3 decimator is 874 placed cells of sky130hd (163 flip-flops) on a
@@ -410,7 +415,9 @@ Item                   Reason
 =====================  ====================================================
 clockgen_devices       clockgen has 91 devices (82 MOS, 9 MIM) against
                        the 80 of its budget.
-ci_time                The CI run takes 35 minutes and 246 core-minutes
-                       on 8 cores against the 30 minutes and 200
-                       core-minutes that it aims at.
+ci_time                The CI run took 20 minutes and 141 core-minutes
+                       on 8 cores, within its aim of 30 minutes and 200
+                       core-minutes in that hour, and 35 minutes and 246
+                       core-minutes for the same work in another; a
+                       2-core host is out of reach by analysis.
 =====================  ====================================================

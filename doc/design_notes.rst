@@ -957,6 +957,230 @@ specification asks for a bench with the chopper held in one phase, whose
 unchopped offset the datasheet puts beside the chopped one, and int1_held
 is that bench, so held_state_one is no longer an open item.
 
+1.24 Tone floor at ff_hot
+-------------------------
+
+Finding 39 of the design review read a -6 dBFS 375 Hz tone at ff_hot and
+85 C over 2048 samples with a rectangular window: 66.5 dB on transistors
+against 78.7 dB for the ideal loop and a median of 78.3 dB for the model
+with noise, with the transistors' in-band bins flat at about -75 dB re the
+tone.
+
+**The bench.** make tone now takes the corner, the level (LEVEL, dBFS),
+the frequency (FREQ, moved to the nearest whole bin), the record length
+(SAMPLES) and the chopper (CHOP=0 holds chop_en low). Its deck also saves
+x1, and model/tone.py prints the transistors' in-band SNDR beside the
+model's on the same input, length and Hann window: without noise, over 16
+starting phases without noise, and with noise over 16 seeds (median and
+spread). From x1 it reads what the model's ideal chopper leaves out
+(chopper_terms): the move of x1 across each chop as a share of x1, its mean
+and its alternating part, and the difference of the charge that a sample
+moves in the two chopper states. On the ideal loop over 16 starting
+phases, the Hann window over 4096 samples reads 83.73 to 89.62 dB (median
+84.67 dB) and over 2048 samples 81.69 to 91.00 dB (median 84.07 dB),
+against 85.27 dB over 65,536 samples with the 4-term Blackman-Harris
+window, whose side lobes lie below -92 dB, so the Hann window's leakage
+does not set the floor that it reads.
+
+**Runs before the change.** The following table gives the tone at ff_hot
+and tt on the circuit of commit 429938d (make tone, extracted int1, 2048
+samples, -6 dBFS at 375 Hz, Hann window). No run made a wrong decision.
+
+===========  =======  ===========  ===========  ============  ====================  =======
+Corner       Chopper  Transistors  Model        Model, 16     Model with noise,     CPU (s)
+                      (dB)         (dB)         phases (dB)   16 seeds (dB)
+===========  =======  ===========  ===========  ============  ====================  =======
+ff_hot       chopped  85.23        81.21        79.21-89.97   82.92 (78.97-87.55)   2595
+ff_hot       held     87.17        81.21        79.21-89.97   82.92 (78.97-87.55)   2320
+tt           chopped  87.27        84.70        78.38-88.32   82.06 (76.07-87.31)   2629
+===========  =======  ===========  ===========  ============  ====================  =======
+
+With the Hann window the transistors read above the model's median, so
+the floor of finding 39 does not show in this window.
+
+**The rectangular window.** A rectangular window treats the record as
+one period of a periodic sequence. From x1[n+1] = x1[n] + a1 (u[n] - v[n])
+the bits over a record are the input less the first difference of x1 over
+a1, and the transform of that difference over N samples holds, besides
+the shaped part, the term (x1[N] - x1[0]) / a1, which is the same in every
+bin. In band the shaped part is small, so the in-band bins of a
+rectangular window lie flat at the level of x1's change over the record,
+whatever the circuit. On the ff_hot run above, with the record started a
+few samples later each time:
+
+======  ===========  ===========  ======================  ===========
+Start   Rectangular  Flat bins    x1[N] - x1[0] over a1,  Hann (dB)
+        (dB)         (dB re the   against the tone (dB)
+                     tone)
+======  ===========  ===========  ======================  ===========
+0       39.79        -48.2        -48.2                   85.25
+1       78.72        -88.0        -101.9                  85.24
+2       39.71        -48.2        -48.2                   85.24
+3       80.07        -89.6        -99.0                   85.23
+4       39.80        -48.2        -48.2                   85.23
+======  ===========  ===========  ======================  ===========
+
+One sample moves the rectangular figure by 40 dB and the Hann figure by
+0.01 dB, and where x1's change is large it sets the flat bins to the
+tenth of a dB. The ideal loop and the model show the same: over 16
+starting phases of the same tone the rectangular window reads 39.70 to
+87.59 dB on the ideal loop and 39.66 to 80.37 dB on the model with noise
+over 2048 samples, against 81.69 to 91.00 and 78.67 to 89.09 dB with the
+Hann window (block results of the ff_hot run above). Finding 39's floor,
+flat at about -75 dB re the tone, is what this term gives for a change of
+x1 of about 19 mV over that record, and the ideal loop's and the model's
+figures beside it, read through the same window, each carried the term of
+their own records. That record is not kept, so its x1 was not read. A
+rectangular window over whole periods is therefore no measure of the
+in-band floor.
+
+**Candidates.** Each was checked on the runs above.
+
+- The chopper. With chop_en low the ff_hot tone reads 87.17 dB against
+  85.23 dB chopping, both above the model's median, and the rectangular
+  window's flat bins read -48.2 dB in both. The chopper does not make the
+  floor, but it has terms that the model lacks (below).
+- A DAC or reference charge that depends on the bit before. A
+  least-squares fit of x1's step from one sample to the next (the bit,
+  the tone's sine and cosine, x1 to the third power, the chopper state and
+  its products) gives 0.1 ppm of the DAC charge for the bit before and
+  -0.1 ppm for the bit times the bit before, at ff_hot, with 1.1 uV rms
+  left over. Ruled out.
+- int1's settling. The same fit leaves 1.12 uV rms a sample at ff_hot and
+  1.01 uV at tt, which referred to the input lies at -120 dBc in band,
+  35 dB under the transistors' own in-band noise. Ruled out.
+
+**Chopper terms.** chopper_terms read, at ff_hot (tt), a growth of x1 of
+964 ppm (854 ppm) across each chop, 712 ppm (631 ppm) more in one
+direction than the mean and less in the other, and a charge 785 ppm
+(697 ppm) larger in one chopper state than in the other. With the chopper
+held all three read under 1 ppm. The cause is the coupling between ota1's
+chopped nodes and the fixed ones in the extracted int1. The chopper
+connects gp (gn) to sump (sumn) and op (on) to outp (outn) in state 0, and
+the other way round in state 1:
+
+- gp to op (3404 aF) and gn to on (3417 aF): at each chop the gate node
+  carries its charge to the other summing node while its op moves by x1,
+  which leaves (C(gp, op) + C(gn, on)) x1 on the summing nodes in either
+  direction, a growth of 6.8 fF over 8 pF, 850 ppm, a chop.
+- sump to op (2562 aF) and sumn to on (2347 aF), with gp and gn to the
+  outputs: a positive feedback capacitance in one state and a feedback one
+  in the other, so the integrating capacitance differs by 10.8 fF between
+  the states, 680 ppm of 2 times 8 pF.
+
+The spines of gp and op side by side, the tracks and stubs of op and on
+crossing those of the inputs in the chopper row's channel, the input riser
+that int1 takes up past ota1's top rows, and the op and on columns beside
+the input devices made them. On the ideal loop the measured terms move the SNDR
+of a -6 dBFS tone over 65,536 samples (Blackman-Harris window) from 85.27
+to 85.19 dB, within the loop's scatter of about 1 dB from one small change
+to the next, so they cost no SNDR that the model would miss. The
+coupling is still the circuit's error, and ota1 is now drawn without it.
+Each step below was extracted in int1 (signoff run of signoff/int1.toml,
+DRC and LVS passing). The state difference is that of the integrating
+capacitance, both sides together.
+
+============  ==========  ==========  ==================================================
+State         sump-op,    gp-op,      Step
+difference    sumn-on     gn-on
+(aF)          (aF)        (aF)
+============  ==========  ==========  ==================================================
+10835         2562, 2347  3404, 3417  before (commit 429938d)
+1939          491, 459    16, 19      inputs on the outermost spines, outputs next, fn
+                                      between the spines of gp and op; in the chopper
+                                      channel the inputs below, vss between, op and on
+                                      on top
+1047          257, 257    6, 6        and the output devices of the chopper row turned,
+                                      op and on at the ends of the row
+331           78, 78      6, 6        and the output spines down past the input feet
+============  ==========  ==========  ==================================================
+
+With the final ota1 a 400-sample cut of the tone deck at ff_hot, run by
+hand on the new extraction, reads a growth of -27 ppm a chop, 22 ppm
+alternating and a charge difference of 22 ppm, against 963, 711 and 787
+ppm on the old one; at tt -25, 20 and 22 ppm. The other int1 figures
+stay (signoff sim at tt, extracted int1, 20 mismatch samples):
+offset_nominal 0.109 and -0.038 uV (was 1.677 and 1.916 uV),
+offset_mismatch 95.99 uV at 3 sigma (95.80), sigma 31.97 uV (31.65),
+gain_error 0.2598% (0.259%), the unchopped sigma 4311.2 uV (4311.9), the
+chop overshoot 3.47 to 3.67% (signoff run of int1.toml), and ota1's DC gain
+72.08 to 73.79 dB (signoff run of ota1.toml).
+
+**DC gain and the charge run.** With the chopper's growth gone, the
+clean-clone CI run of 311d12e read the transistors' DC gain as 1.00008
+(0.4000259 and -0.4000381 V at +-0.4 V, tt), against 1.0018 before, while
+the model still read 1.0020, so the agreement row rose from 0.0122 to
+0.0975 %FS, inside its 0.1 %FS. With x1[n+1] = x1[n] + e x1[n] + a1 u[n]
+- b1 vref v[n], and x2 holding x1 at 0.4 v on average, the DC gain is
+1 / (1 - 2e): the old circuit's e of about +860 ppm a sample (the growth
+across the chop less the leak) had raised it by 0.17%. The model takes its
+DC gain from its charge run, the int1_gain deck on the drawn int1, which
+read 0.23% more input charge than DAC charge, while the step-to-step fit
+on the loop's own tone runs gives 0.03 to 0.04% and the model's step runs
+0.00% at tt. The int1_gain record at tt (the model's copy of the deck, run
+by hand) shows why: its steady steps read +0.0706 and -0.0697 mV in the two
+halves, 0.035%, and the last step of each half, in which the input moves to
+the next half in the middle of p2, read +4.205 and -2.146 mV, a kick of x1
+of about -2.6 mV per volt of the input's move, which is no charge of the
+sample. The eight-step means that held those two steps gave 0.229%, the
+same with chop_en low. The same deck with the input and both references at
++-0.3 and +-0.2 V a side read 0.234 and 0.245% that way, so the kick is not
+a voltage coefficient. The extracted couplings of vinp and vinn to the
+summing nodes and top plates (0.5 to 0.6 fF a side) account for about
+0.1 mV of it; its path was not traced further. In the loop the input moves
+by millivolts a sample, so the kick is a high-pass term far below the
+quantization noise. The old agreement of 0.0122 %FS came from the 0.23%
+of the charge run and the 0.17% of the chopper standing in for each other.
+charge_ratio_run (model/measure.py) now takes the seven steps of each half
+whose both ends lie in it. The deck then reads 0.0351% at tt, the
+gain_error row 0.066% at 3 sigma over 20 samples (was 0.260%), and the
+agreement row 0.0024 %FS (CI run of 8da749d, section 4.9).
+
+**Tone after the change.** The following table gives the tone on the
+circuit of 311d12e, before the charge run was read anew (make tone,
+extracted int1, -6 dBFS at 375 Hz, Hann window, chopping). No run made a
+wrong decision.
+
+==============  =======  ===========  ===========  ============  ====================  ===========  =======
+Corner          Samples  Transistors  Model        Model, 16     Model with noise,     Chopper      CPU (s)
+                         (dB)         (dB)         phases (dB)   16 seeds (dB)         terms (ppm)
+==============  =======  ===========  ===========  ============  ====================  ===========  =======
+ff_hot, 85 C    2048     83.25        86.52        80.21-92.50   83.14 (79.69-90.01)   -25, 22, 22  1998
+ff_hot, 85 C    4096     84.65        84.64        81.05-89.24   82.55 (78.62-85.18)   -25, 22, 23  3921
+tt, 27 C        4096     83.34        82.16        80.61-88.97   82.86 (79.73-85.00)   -23, 20, 21  4003
+ss_cold, -20 C  2048     86.85        89.01        80.15-89.01   84.30 (79.73-89.69)   -24, 19, 7   1991
+==============  =======  ===========  ===========  ============  ====================  ===========  =======
+
+The chopper terms are the growth of x1 a chop, its alternating part and
+the charge difference of the two states. The CPU is that of the whole make
+tone run on one core, block runs of the model included. The runs before
+the change took 2320 to 2629 s for 2048 samples with five other runs
+beside them on the host, so the two sets do not compare the circuits'
+cost.
+
+The same runs on the final circuit (commit 8da749d, whose model takes the
+charge ratio read anew) give the following table. The circuit did not
+change, and the transistors read as on 311d12e; the model moves with its
+DC ratio, as one record's draw of the quantization noise does.
+
+==============  =======  ===========  ===========  ============  ====================  ===========  =======
+Corner          Samples  Transistors  Model        Model, 16     Model with noise,     Chopper      CPU (s)
+                         (dB)         (dB)         phases (dB)   16 seeds (dB)         terms (ppm)
+==============  =======  ===========  ===========  ============  ====================  ===========  =======
+ff_hot, 85 C    2048     83.25        87.05        78.57-87.05   82.33 (75.22-89.68)   -25, 22, 22  1952
+ff_hot, 85 C    4096     84.65        86.62        80.79-88.99   83.42 (80.44-85.36)   -25, 22, 23  3821
+tt, 27 C        4096     83.34        85.06        79.48-88.82   82.79 (78.31-85.29)   -23, 20, 21  3859
+ss_cold, -20 C  2048     86.85        85.73        79.65-91.02   84.23 (78.69-88.63)   -24, 19, 7   1981
+==============  =======  ===========  ===========  ============  ====================  ===========  =======
+
+The transistors read 0.5 to 2.6 dB above the model's median with noise at
+every corner run, inside its spread over the 16 seeds, and at ff_hot
+within the 3 dB that finding 39 asks: 1.23 dB over 4096 samples and
+0.92 dB over 2048. A transient on transistors makes no noise, so the
+transistors are expected above that median by up to the share of the
+model's noise, which over 4096 samples at ff_hot moves the model from
+86.62 dB without noise to 83.42 dB.
+
 2. Whole modulator
 ==================
 
@@ -1424,6 +1648,41 @@ is not shown. The run meets the 60 minutes of the budget and misses its
 aim of 30 minutes and 200 core-minutes by 5 minutes and 46 core-minutes
 (ci_time on signoff/pending).
 
+4.9 CI run with ota1's chopped nodes apart
+-------------------------------------------
+
+The clean-clone CI run of commit 8da749d (empty HOME, CI=true, .ci/run)
+took 1199 s on 8 cores (20 minutes) and 140.8 core-minutes of CPU, and
+that of 311d12e, the layout change alone, 1198 s and 140.5 core-minutes.
+Both exited 0 with SIGNOFF PASS on rhoven, ota1, int1_sc and int1. The
+following table gives the time of each bench of 8da749d, timed as in
+section 4.7.
+
+=================  ======  ===============  ===========
+Bench              Runs    Each (s)         Sum (min)
+=================  ======  ===============  ===========
+mod_dc             11      485 to 512       91
+int1_offset        22      up to 79         21
+int1_gain          20      up to 34         8
+model              6       49 to 61         6
+int1_held          20      up to 10         3
+int2_cm            8       up to 23         3
+decimator_flow     1       124              2, on 2 cores
+int2_swing         6       1 to 20          1
+the other six      28      under 5          under 1 each
+=================  ======  ===============  ===========
+
+rhoven's rows took 1068 s and its planted faults 75 s. A mod_dc run took
+331 to 339 time points a sample, as in 17e9d2e (331 to 338), and the
+cells.spice of every mod_dc run folder holds the extracted int1 (846
+capacitors in its subcircuit). The same work took 824 to 928 s a mod_dc run
+and 35 minutes in the run of 17e9d2e, so the host ran about 1.7 times
+faster in this hour, the spread between hours that the plan allows for.
+The run meets the aim of 30 minutes and 200 core-minutes here; in a slow
+hour it would take about 34 minutes and 240 core-minutes, and a 2-core host
+about 70 minutes in a good hour and 120 in a slow one, so ci_time stays on
+signoff/pending.
+
 5. Offset in mismatch
 =====================
 
@@ -1593,14 +1852,13 @@ plate, and LVS of int1_sc fails with it.
 8. Open problems
 ================
 
-These problems are open. All but the spread of the clockgen delays and the
-tone at ff_hot are on signoff/pending.
+These problems are open. All but the spread of the clockgen delays are on
+signoff/pending.
 
 - clockgen has 91 devices (82 MOS, 9 MIM) against the 80 of its budget.
 - The 3 ns delays of clockgen spread from 1.7 ns at ff_hot to 6.8 ns at
   ss_cold, because they come from short-channel PMOS devices.
-- A transistor tone at ff_hot reads about 10 dB under the model on the same
-  input (design review, finding 39), which is not yet traced.
-- The CI run takes 35 minutes and 245.6 core-minutes on 8 cores against the
-  30 minutes and 200 core-minutes that it aims at, with a modulator run at
-  331 to 338 time points a sample (section 4.8).
+- The CI run meets its aim of 30 minutes and 200 core-minutes on 8 cores
+  only in a fast hour of the host (20 minutes and 140.8 core-minutes for
+  8da749d, 35 minutes and 245.6 core-minutes for the same work of 17e9d2e
+  in another hour), and a 2-core host is out of reach (section 4.9).

@@ -444,3 +444,19 @@ specification. The table below keeps each finding.
      - The datasheet gives the offset from the ±0.4 V pair beside the
        zero-input word.
      - The datasheet's offset table, from the CI run
+   * - F39
+     - A -6 dBFS 375 Hz tone at ff_hot over 2048 samples with a
+       rectangular window read 66.5 dB on transistors against 78.7 dB for
+       the ideal loop and a median of 78.3 dB for the model with noise,
+       its in-band bins flat at about -75 dB re the tone.
+     - serious
+     - The flat bins are the rectangular window's term (x1[N] - x1[0]) / a1,
+       which one sample's shift of the same record moves by 40 dB. make
+       tone takes any corner, level, frequency, length and chopper, reads
+       the Hann window beside the model's median with noise over 16 seeds,
+       and reads the chopper's terms from x1. The chopper's terms that it
+       found (a growth of x1 of 964 ppm a chop and a charge 785 ppm larger
+       in one state, from ota1's chopped nodes coupling to the summing
+       nodes and outputs) are drawn out of ota1, to 22 ppm.
+     - make tone at ff_hot, tt and ss_cold on the final circuit beside the
+       model's median (design notes, section 1.24)

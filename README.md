@@ -31,8 +31,8 @@ extracted int1, and int1_ac simulates the extracted leaves.
 
 ## 2. Results
 
-Every figure below comes from the clean-clone CI run of commit 17e9d2e,
-started on 21 December 2026 (.ci/run, 2091 s on 8 cores and 245.6
+Every figure below comes from the clean-clone CI run of commit 8da749d,
+started on 21 December 2026 (.ci/run, 1199 s on 8 cores and 140.8
 core-minutes of CPU). The int1, int1_offset, int1_gain and mod_dc benches
 simulate the extracted int1, and int1_ac and the model's block runs the
 extracted ota1 and int1_sc. The datasheet, doc/datasheet.rst, gives the
@@ -43,30 +43,30 @@ The following table gives each row of the specification with its figure.
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
 | offset | within ±200 uV | 0.0 uV tt, 0.0 uV ss_cold, 0.0 uV ff_hot | mod_dc, extracted int1 | met |
-| offset_mismatch | 3 sigma within ±200 uV | 95.8 uV (mean 0.8 uV, sigma 31.7 uV, 20 samples at tt) | int1_offset, extracted int1 | met |
-| gain_error | 3 sigma within ±0.5% | 0.259% (mean 0.222%, 20 samples at tt) | int1_gain, extracted int1 | met |
+| offset_mismatch | 3 sigma within ±200 uV | 96.0 uV (mean -0.1 uV, sigma 32.0 uV, 20 samples at tt) | int1_offset, extracted int1 | met |
+| gain_error | 3 sigma within ±0.5% | 0.066% (mean 0.029%, 20 samples at tt) | int1_gain, extracted int1 | met |
 | ota1_gain | at least 60 dB | 71.9 to 73.8 dB | int1_ac, extracted leaves | met |
 | ota1_pm | at least 60 deg | 95.9 to 116.2 deg | int1_ac, extracted leaves | met |
-| ota1_pm_hold | at least 45 deg | 86.9 to 89.1 deg | int1_ac, extracted leaves | met |
+| ota1_pm_hold | at least 45 deg | 86.6 to 88.9 deg | int1_ac, extracted leaves | met |
 | ota1_cm_pm | at least 45 deg | 93.5 to 95.8 deg | int1_ac, extracted leaves | met |
 | ota2_pm | at least 60 deg | 93.0 to 117.0 deg | int2_ac, schematic | met |
 | ota2_pm_hold | at least 45 deg | 76.3 to 79.3 deg | int2_ac, schematic | met |
 | ota2_cm_pm | at least 45 deg | 77.0 to 78.2 deg | int2_ac, schematic | met |
 | noise | at most 20 uVrms at 85 C | 15.6 to 16.8 uV (estimate from .noise and kT/C) | model, extracted leaves | met |
-| sndr | at least 78 dB | 81.9 to 83.1 dB | model, extracted leaves | met |
+| sndr | at least 78 dB | 81.6 to 83.3 dB | model, extracted leaves | met |
 | power | at most 150 uW at tt | 89.7 uW | mod_dc, extracted int1 | met |
-| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.128 to 0.135 %FS | mod_dc, extracted int1 | met |
-| function | within ±0.5 %FS at ±0.4 V | -0.103 to 0.103 %FS | mod_dc, extracted int1 | met |
-| agreement | within 0.1 %FS at -0.4, 0, +0.4 V | 0.0122 %FS | mod_dc at tt, extracted int1 and model | met |
+| function_tt | within ±0.5 %FS at ±0.4, ±0.6 V | -0.009 to 0.010 %FS | mod_dc, extracted int1 | met |
+| function | within ±0.5 %FS at ±0.4 V | -0.015 to 0.014 %FS | mod_dc, extracted int1 | met |
+| agreement | within 0.1 %FS at -0.4, 0, +0.4 V | 0.0024 %FS | mod_dc at tt, extracted int1 and model | met |
 | decimator_failures, decimator_reset | 0 | 0 and 0 | decimator_bench, RTL | met |
 | decimator_setup, decimator_hold | at least 0 ns | 900.0 ns and 0.096 ns | decimator_flow, sky130hd | met |
 | decimator_route | 0 | 0 | decimator_flow, sky130hd | met |
 
 The stretch rows of offset in mismatch (50 uV) and SNDR (84 dB) are missed,
 and the stretch row of offset at the corners is met. offset_mismatch reads
-95.8 uV against 140.1 uV in the CI run of b9a0a65: with the wiring of the
-drawn int1 balanced its mean fell from 37.8 to 0.8 uV, and its sigma from
-34.1 to 31.7 uV (design notes, section 1.23).
+96.0 uV against 140.1 uV in the CI run of b9a0a65: with the wiring of the
+drawn int1 balanced its mean fell from 37.8 to -0.1 uV, and its sigma from
+34.1 to 32.0 uV (design notes, sections 1.23 and 1.24).
 
 The project adds its own rows, all met in the same run. The
 comparator, whose outputs and drains carry MIM loads so that ngspice
@@ -77,25 +77,29 @@ of x2 outside 1 mV, nor is dout unsettled as latch falls. The clock generator ke
 3.7 mV of vcm, ota2 keeps at least 71.0 dB over the swing of x2 at 0.75 of
 full scale, and the bias mirrors hold their current within -3.6% and +5.2%
 at both temperature ends. The unchopped offset sigma is 4.31 mV against a
-chopped sigma of 31.7 uV (int1_held and int1_offset, 20 samples at tt), a
-ratio of 136 against the goal of 10. The drawn int1 passes DRC and LVS, and
-its overshoot after the chop is 3.5 to 3.8% of x1 before int2 samples
+chopped sigma of 32.0 uV (int1_held and int1_offset, 20 samples at tt), a
+ratio of 135 against the goal of 10. The drawn int1 passes DRC and LVS, and
+its overshoot after the chop is 3.5 to 3.7% of x1 before int2 samples
 (int1_chop, signoff/int1.toml). The nominal offset of the drawn int1 reads
-1.7 and 1.9 uV at tt with the two DAC patterns, within the project's 20 uV
-(offset_nominal). The CI run itself misses its aim of 30 minutes on 8 cores
-and 200 core-minutes by 5 minutes and 46 core-minutes, with a modulator run
-at 331 to 338 time points a sample (ci_time, open on signoff/pending, and
-doc/design_notes.rst, section 4.8).
+0.1 and -0.04 uV at tt with the two DAC patterns, within the project's 20 uV
+(offset_nominal). The CI run itself met its aim of 30 minutes on 8 cores
+and 200 core-minutes in the hour that it ran, with a modulator run at 331 to
+339 time points a sample as before, while the same work took 35 minutes in
+another hour; ci_time stays open on signoff/pending for the 2-core host
+(doc/design_notes.rst, section 4.9).
 
-The DC transfer has a gain of about 1.002, from the 0.2 to 0.26% by which the
-extracted int1 moves more input charge than DAC charge a sample (design
-notes, section 1.12). The model takes that ratio from its own run of the
-int1_gain deck, and agrees with the transistors within 0.0122 %FS at
--0.4, 0 and +0.4 V. The zero-input figure is one sinc3 word of the loop's
-idle pattern, which now runs 0011 without slips at every corner, and the
-word before it in the same runs reads -6.1, -3.1 and 0.0 uV. The offset
-from the ±0.4 V pair, half the sum of the two errors, is 5.3, -8.0 and
-0.4 uV at tt, ss_cold and ff_hot.
+The DC transfer has a gain within 0.03% of one at every corner: the
+extracted int1 moves 0.02 to 0.04% more input charge than DAC charge a
+sample. The model takes that ratio from its own run of the int1_gain deck,
+and agrees with the transistors within 0.0024 %FS at -0.4, 0 and +0.4 V.
+Until commit 311d12e the gain was about 1.002, because ota1's chopped nodes
+coupled to the summing nodes and outputs made x1 grow by about 0.1% at each
+chop, and int1_gain read 0.23% because it counted the step in which its
+input moves (design notes, section 1.24). The zero-input figure is one
+sinc3 word of the loop's idle pattern, which runs 0011 without slips at
+every corner, and the word before it in the same runs reads -7.6, -4.6 and
+0.0 uV. The offset from the ±0.4 V pair, half the sum of the two errors, is
+-6.1, -3.1 and 1.5 uV at tt, ss_cold and ff_hot.
 
 The crossings of process, supply and temperature that the locked corners
 do not name are run outside CI by `make crossings`. Their results are in
@@ -112,7 +116,7 @@ The commands are:
 | Command | What it does |
 |---|---|
 | `make sim VIN=0.2` | the whole modulator at typical for 512 samples at a DC input (V, default 0), with the model beside it, printing the decimated outputs of both, the input-referred error (and the offset at zero input) in about 16 minutes on an idle machine |
-| `make tone` | the whole modulator on a -6 dBFS 375 Hz tone for 2048 samples at one corner (`CORNER=tt` by default, or ss_cold or ff_hot), beside the model on the same input and window and over 16 starting phases of the tone (53 core-minutes at ss_cold) |
+| `make tone` | the whole modulator on a tone at one corner (`CORNER=tt` by default, or ss_cold or ff_hot), `LEVEL` dBFS (-6), `FREQ` Hz (375, moved to the nearest whole bin) and `SAMPLES` long (2048), `CHOP=0` to hold the chopper, beside the model on the same input and Hann window, over 16 starting phases and with its noise over 16 seeds, with the chopper's terms read from x1 (about 33 core-minutes for 2048 samples and 64 for 4096 at ff_hot on one core) |
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, then signoff/pending, with the Python packages in build/venv, which it makes first |
 | `make layout` | the drawn cells from their Magic scripts, into build/layout and build/int1 |
 | `make pictures` | the layout pictures in doc/ |
