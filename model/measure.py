@@ -137,30 +137,40 @@ def last_decisions(time, dout, latch, x2, vdd, count):
 EDGES = ("p1_start", "mid_p1", "p2_start", "mid_p2")
 
 
-def time_points(time, clk, latch, vdd, start):
-    """Time points a sample after start, in all and for each clock edge of a sample.
+def clock_edges(time, clk, latch, vdd, start=0.0):
+    """Rising edges of clk after start, which of them start p2, and the clock period.
 
-    Each point counts for the last edge of clk whose 50% crossing lies no more
-    than 1 ns after it, so the points on an edge's own ramp count with it.
     latch rises in the middle of p1, so a rising edge of clk that follows a
     rise of latch within one clock period starts p2, and one that follows none
     starts p1. Coarse steps can blur where latch crosses at the edge itself,
     since latch falls a few ns after p2 starts, but never which edge it rose
-    before. The window runs from the first start of p1 after start to the
-    last one.
+    before.
     """
     rises = crossings(time, clk, THRESHOLD * vdd, rising=True)
-    falls = crossings(time, clk, THRESHOLD * vdd, rising=False)
     rises = rises[rises > start]
-    falls = falls[falls > start]
-    if rises.size < 3 or falls.size < 2:
+    if rises.size < 3:
         raise BadWaveform("too few clock edges for a sample")
     latch_rises = crossings(time, latch, THRESHOLD * vdd, rising=True)
     period = np.median(np.diff(rises))
     before = np.searchsorted(latch_rises, rises) - np.searchsorted(latch_rises, rises - period)
     if np.any(before > 1):
         raise BadWaveform("latch rises more than once in a clock period")
-    starts_p2 = before == 1
+    return rises, before == 1, period
+
+
+def time_points(time, clk, latch, vdd, start):
+    """Time points a sample after start, in all and for each clock edge of a sample.
+
+    Each point counts for the last edge of clk whose 50% crossing lies no more
+    than 1 ns after it, so the points on an edge's own ramp count with it.
+    The window runs from the first start of p1 after start (clock_edges) to
+    the last one.
+    """
+    rises, starts_p2, _ = clock_edges(time, clk, latch, vdd, start)
+    falls = crossings(time, clk, THRESHOLD * vdd, rising=False)
+    falls = falls[falls > start]
+    if falls.size < 2:
+        raise BadWaveform("too few clock edges for a sample")
     p1_starts = rises[~starts_p2]
     if p1_starts.size < 2 or np.any(starts_p2[1:] == starts_p2[:-1]):
         raise BadWaveform("p1 and p2 do not alternate on the rising edges of clk")

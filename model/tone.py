@@ -95,11 +95,8 @@ def chopper_terms(folder, vdd, tone, settle=20):
     """
     time, (dout, latch, _, _, clk) = measure.read_wrdata(folder / "mod_dc.txt", 5)
     states_time, (_, x1, _) = measure.read_wrdata(folder / "tone_states.txt", 3)
-    rises = measure.crossings(time, clk, 0.5 * vdd, rising=True)
-    latch_rises = measure.crossings(time, latch, 0.5 * vdd, rising=True)
-    period = np.median(np.diff(rises))
-    starts_p2 = rises[np.searchsorted(latch_rises, rises) - np.searchsorted(latch_rises, rises - period) == 1]
-    starts_p2 = starts_p2[settle:]
+    rises, starts, period = measure.clock_edges(time, clk, latch, vdd)
+    starts_p2 = rises[starts][settle:]
     if starts_p2.size < 64:
         raise measure.BadWaveform("too few samples for the chopper terms")
     before_chop = np.interp(starts_p2 - period / 2 - 5e-9, states_time, x1)
@@ -139,9 +136,7 @@ def write_run(folder, header, netlist, tone, chop):
         deck = mod_dc.substitute(deck, r"^vchop chop_src 0 .*$", "vchop chop_src 0 0")
 
     # both integrator outputs beside the decisions, for tracing the loop
-    deck = mod_dc.substitute(deck, r"^save v\(dout\) .*$",
-                             "save v(dout) v(xmod.latch) i(vsupply) v(xmod.out2p) v(xmod.out2n) v(clk) "
-                             "v(xmod.out1p) v(xmod.out1n)")
+    deck = mod_dc.substitute(deck, r"^save v\(dout\) .*$", r"\g<0> v(xmod.out1p) v(xmod.out1n)")
     deck = mod_dc.substitute(deck, r"^run$",
                              "run\nlet x1 = v(xmod.out1p) - v(xmod.out1n)\n"
                              "wrdata tone_states.txt v(xmod.latch) x1 v(clk)")
