@@ -24,7 +24,7 @@ T {Cdac unit 0.5 pF} 1455 -344 0 0 0.2 0.2 {layer=8}
 T {Cs unit 0.5 pF} 745 -344 0 0 0.2 0.2 {layer=8}
 T {Cdac unit 0.5 pF} 1645 -344 0 0 0.2 0.2 {layer=8}
 T {minimum gate, low charge mismatch} 432 -542 0 0 0.2 0.2 {layer=8}
-T {minimum, resets the top plate at ss_cold} 702 -552 0 0 0.2 0.2 {layer=8}
+T {1 um, top plate settles within p1 at ss_cold} 702 -552 0 0 0.2 0.2 {layer=8}
 T {minimum gate, low charge mismatch} 1132 -542 0 0 0.2 0.2 {layer=8}
 T {1 um, settles 4 pF in 170 ns at ss_cold} 1402 -552 0 0 0.2 0.2 {layer=8}
 T {Cint unit 0.5 pF} 315 -744 0 0 0.2 0.2 {layer=8}
@@ -60,7 +60,7 @@ T {Cdac unit 0.5 pF} 1455 332 0 0 0.2 0.2 {layer=8}
 T {Cs unit 0.5 pF} 745 332 0 0 0.2 0.2 {layer=8}
 T {Cdac unit 0.5 pF} 1645 332 0 0 0.2 0.2 {layer=8}
 T {minimum gate, low charge mismatch} 432 608 0 0 0.2 0.2 {layer=8}
-T {minimum, resets the top plate at ss_cold} 702 618 0 0 0.2 0.2 {layer=8}
+T {1 um, top plate settles within p1 at ss_cold} 702 618 0 0 0.2 0.2 {layer=8}
 T {minimum gate, low charge mismatch} 1132 608 0 0 0.2 0.2 {layer=8}
 T {1 um, settles 4 pF in 170 ns at ss_cold} 1402 618 0 0 0.2 0.2 {layer=8}
 T {Cint unit 0.5 pF} 315 732 0 0 0.2 0.2 {layer=8}
@@ -630,7 +630,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -380 0 0 {name=Cdp2 model=cap_mim_m3_1 W=
 C {sky130_fd_pr/cap_mim_m3_1.sym} 730 -380 0 0 {name=Csp3 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1630 -380 0 0 {name=Cdp3 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 400 -580 2 1 {name=Mt1pn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 670 -580 0 0 {name=Mt1pp L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 670 -580 0 0 {name=Mt1pp L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1100 -580 2 1 {name=Mt2pn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1370 -580 0 0 {name=Mt2pp L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 0 0 {name=Cip0 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
@@ -666,7 +666,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 380 2 0 {name=Cdn2 model=cap_mim_m3_1 W=1
 C {sky130_fd_pr/cap_mim_m3_1.sym} 730 380 2 0 {name=Csn3 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1630 380 2 0 {name=Cdn3 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 400 580 0 0 {name=Mt1nn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 670 580 2 1 {name=Mt1np L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 670 580 2 1 {name=Mt1np L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1100 580 0 0 {name=Mt2nn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1370 580 2 1 {name=Mt2np L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 780 2 0 {name=Cin0 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}

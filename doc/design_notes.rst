@@ -225,14 +225,15 @@ at tt) against the 200 uV row. The PMOS halves of the switches that meet a
 summing node or a top plate carried most of it, because AVt of
 pfet_01v8_lvt is twice that of nfet_01v8_lvt and its shortest channel is
 0.35 um. The input chopper now takes its whole conductance from a 12/0.15
-NMOS, and p2d and the p1 top-plate switch are minimum transmission gates.
-Section 5 gives the shares and the attempts.
+NMOS, and p2d and the p1 top-plate switch were made minimum transmission
+gates. Section 5 gives the shares and the attempts. Both PMOS halves are
+now 1 um wide, because they did not settle at ss_cold (see sections 1.23
+and 1.25).
 
 An NMOS-only switch at vcm does not conduct at ss_cold. At 1.62 V and -20 C
 a 0.42/0.15 nfet_01v8_lvt is 1.6 MOhm and a 2/0.15 one 102 kOhm, against
 63 kOhm for a minimum pfet_01v8_lvt. p2d and the top-plate switch therefore
-keep a minimum PMOS, and settle Cs and Cdac with a time constant of about
-220 ns at ss_cold. The chopper carries no DC current and only adds its
+keep a PMOS half. The chopper carries no DC current and only adds its
 resistance in series with the OTA input, so its NMOS alone serves.
 
 1.11 First-integrator benches
@@ -1180,6 +1181,89 @@ within the 3 dB that finding 39 asks: 1.23 dB over 4096 samples and
 transistors are expected above that median by up to the share of the
 model's noise, which over 4096 samples at ff_hot moves the model from
 86.62 dB without noise to 83.42 dB.
+
+1.25 Top plates at ss_cold
+--------------------------
+
+With the offset rows in mismatch run at every corner, int1_offset read
+-742 to +656 uV at 3 sigma about the mean at ss_cold (sigma 233 uV, 20
+samples, extracted int1 of d700e3f, signoff sim), against -96 to +96 uV at
+tt and -119 to +125 uV at ff_hot. The nominal offset stayed below 1 uV at
+every corner. CI had not seen it, because a row with samples ran at tt
+alone until the lock named the corners.
+
+A 20 mV step in series with the gate of each of the 85 MOS devices of the
+extracted int1, one at a time, was run at ss_cold with nominal devices, as
+in section 5. Each offset per volt, times the device's Pelgrom sigma, gives
+its share. The following table gives the 3-sigma shares by group, added by
+root-sum-square.
+
+==========================================  =========  =========  =========  =========
+Group                                       ss_cold,   ss_cold    tt         ff_hot
+                                            before     after      after      after
+==========================================  =========  =========  =========  =========
+p1 top-plate switches, both sides           555.2 uV   53.8 uV    61.1 uV    68.2 uV
+p2d, both sides                             35.8 uV    37.6 uV    53.9 uV    64.4 uV
+input chopper                               50.0 uV    44.8 uV    3.4 uV     58.2 uV
+ota1, chopped                               17.4 uV    17.4 uV    21.9 uV    32.2 uV
+CMFB switches                               31.4 uV    9.0 uV     12.4 uV    27.4 uV
+other int1_sc switches                      36.5 uV    6.5 uV     4.5 uV     9.2 uV
+output chopper                              4.3 uV     1.1 uV     0.2 uV     2.3 uV
+root-sum-square                             561.0 uV   82.1 uV    85.5 uV    118.6 uV
+==========================================  =========  =========  =========  =========
+
+The p1 top-plate switch (0.42/0.15 NMOS and 0.42/0.35 PMOS) carried it
+all. Each PMOS moved the offset by 4.1 uV per mV of threshold at ss_cold
+against 0.33 uV at tt, and each NMOS by 2.9 uV against 0.06 uV. That is
+six times what the switch's own channel charge gives, so the term is not
+charge injection. At ss_cold and -20 C the NMOS half hardly conducts at
+vcm, and the minimum PMOS settles the top plate with a time constant of
+about 290 ns. In the nominal run the Cdac bottom plate kicked the top
+plate, which stood +163 or -175 mV from vcm 20 ns into p1 and ended it
+208 uV above or 280 uV below vcm. The bit sets the sign of the kick, and the two
+directions settle unequally, so a threshold step on one side changes that
+side's DAC charge by a different amount for the two bits, and the balanced
+pattern reads the difference as offset. It is a true offset of the
+modulator as well, whose DAC charges would differ in the same way. For the
+same reason the chopper appeared to work ten times worse at ss_cold, since
+this term is not chopped.
+
+The following table gives each attempt at ss_cold, with the PMOS of both
+top-plate switches widened in the extracted netlist of d700e3f and the
+share of one PMOS from the same threshold step.
+
+=======  ==================  ==============  =============================
+Attempt  Top-plate PMOS      Share of one    int1_offset, 20 samples
+                             PMOS, 1 sigma
+=======  ==================  ==============  =============================
+0        0.42/0.35           115.6 uV        sigma 233 uV (signoff sim)
+1        1/0.35              15.2 uV         mean -13.3, sigma 25.4 uV
+2        2/0.35              17.6 uV         not run
+=======  ==================  ==============  =============================
+
+With 1 um the top plate ends p1 within 6 uV of vcm, the same on both
+sides, and the share falls to what its channel charge gives. With 2 um the
+larger channel charge outweighs what the settling gains, so the PMOS of
+the top-plate switch is now 1/0.35 in the schematic and the layout script,
+like p2d's (section 1.23). The redrawn int1_sc passes DRC and LVS with its
+area unchanged.
+
+The following table gives int1_offset on the redrawn int1 (20 samples a
+corner, signoff sim), beside the runs before it.
+
+=======  ============================  ============================
+Corner   Before (mean, sigma, 3 sigma  After (mean, sigma, 3 sigma
+         about the mean)               about the mean)
+=======  ============================  ============================
+tt       -0.1, 32.0, ±96 uV (CI)       3.0, 39.9, -117 to +123 uV
+ss_cold  -42.9, 233, -742 to +656 uV   -0.5, 38.1, -115 to +114 uV
+ff_hot   3.3, 40.7, -119 to +125 uV    9.3, 45.5, -127 to +146 uV
+=======  ============================  ============================
+
+The row is met at every corner. The wider PMOS releases more charge, so the
+sigma grew by 25% at tt and 12% at ff_hot. The measured sigmas exceed the
+root-sum-square of the shares by 15 to 40%, as the first cut's did
+(section 5).
 
 2. Whole modulator
 ==================

@@ -5,11 +5,12 @@
 # ------------------------------------------------------------------------------
 # Switch sizes (w l nf)
 # ------------------------------------------------------------------------------
-# As in the schematic. The p2d PMOS (sum_p) is 1 um wide, because at ss_cold
-# and -20 C it alone conducts and settles Cs and Cdac into the summing node.
+# As in the schematic. The PMOS of p2d (sum_p) and of the p1 top-plate switch
+# (top_p) are 1 um wide, because at ss_cold and -20 C they alone conduct and
+# must settle Cs and Cdac within their phase.
 
 set size(top_n)       {0.42 0.15 1}
-set size(top_p)       {0.42 0.35 1}
+set size(top_p)       {1    0.35 1}
 set size(sum_n)       {0.42 0.15 1}
 set size(sum_p)       {1    0.35 1}
 set size(input_n)     {1    0.15 1}
