@@ -202,7 +202,8 @@ that covers it.
        switch.
      - serious
      - The input chopper is a 12/0.15 NMOS alone, and p2d and the top-plate
-       switch are minimum transmission gates (design notes, section 5).
+       switch are a minimum NMOS beside a 1 um PMOS (design notes,
+       section 5).
      - offset_mismatch (int1_offset, 20 samples, 64.7 uV at 3 sigma on the
        schematic), the table of shares in the design notes
    * - F15
@@ -460,3 +461,9 @@ specification. The table below keeps each finding.
        nodes and outputs) are drawn out of ota1, to 22 ppm.
      - make tone at ff_hot, tt and ss_cold on the final circuit beside the
        model's median (design notes, section 1.24)
+   * - F40
+     - The minimum p1 top-plate PMOS left the top plates unsettled at
+       ss_cold, where offset in mismatch read -742 to +656 uV.
+     - serious
+     - The top-plate PMOS is 1 um wide.
+     - offset_mismatch at every corner (design notes, section 1.25)
