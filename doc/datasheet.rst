@@ -128,8 +128,9 @@ The following table gives the binding rows.
      - mod_dc, extracted int1
    * - Offset in mismatch, 3 sigma about the mean
      - within ±200 uV
-     - 96.0 uV at tt (mean -0.1 uV, sigma 32.0 uV). Fails at ss_cold with
-       -742 to +656 uV (sigma 233 uV).
+     - -117 to +123 uV at tt, -115 to +114 uV at ss_cold and -127 to
+       +146 uV at ff_hot (sigma 39.9, 38.1 and 45.5 uV), from signoff sim on
+       commit 23a95fd, the same in the clean-clone CI run of 9aa285f
      - int1_offset, extracted int1, 20 samples a corner
    * - Gain error in mismatch, 3 sigma about the mean
      - within ±0.5%
@@ -402,22 +403,19 @@ The sinc3 decimator is 874 placed cells of sky130hd (163 flip-flops) on a
 ====================
 
 CI runs `signoff run` on signoff/rhoven.toml, ota1.toml, int1_sc.toml and
-int1.toml. Every row of the specification and of the project is met except
-offset in mismatch, which fails at ss_cold with -742 to +656 uV at 3 sigma
-about the mean against ±200 uV (int1_offset, extracted int1, 20 samples), so
-signoff/rhoven.toml ends in SIGNOFF OPEN and the other three in SIGNOFF
-PASS. The three planted faults (the
-cascode bias of ota1, the missing output load of int1, a comb register of
-the decimator one bit short) are each caught by their rows, and a fourth,
-a Cdac plate joined to Cs, by LVS of int1_sc.
+int1.toml, and in the clean-clone CI run of 9aa285f, started on 22 December
+2026, all four end in SIGNOFF PASS. Every row of the specification and of
+the project is met. The three planted faults (the cascode bias of ota1, the
+missing output load of int1, a comb register of the decimator one bit short)
+are each caught by their rows, and a fourth, a Cdac plate joined to Cs, by
+LVS of int1_sc.
 
-The following table gives what stands on signoff/pending, one row and two
-open findings.
+The following table gives what stands on signoff/pending, two open
+findings and no row.
 
 =====================  ====================================================
 Item                   Reason
 =====================  ====================================================
-offset_mismatch        -742 to +656 uV at ss_cold against ±200 uV.
 clockgen_devices       clockgen has 91 devices (82 MOS, 9 MIM) against
                        the 80 of its budget.
 ci_time                The CI run took 20 minutes and 141 core-minutes

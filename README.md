@@ -33,9 +33,9 @@ extracted int1, and int1_ac simulates the extracted leaves.
 
 Every figure below comes from the clean-clone CI run of commit 8da749d,
 started on 21 December 2026 (.ci/run, 1199 s on 8 cores and 140.8
-core-minutes of CPU). The int1, int1_offset, int1_gain and mod_dc benches
-simulate the extracted int1, and int1_ac and the model's block runs the
-extracted ota1 and int1_sc. The datasheet, doc/datasheet.rst, gives the
+core-minutes of CPU), unless its row names another run. The int1,
+int1_offset, int1_gain and mod_dc benches simulate the extracted int1, and
+int1_ac and the model's block runs the extracted ota1 and int1_sc. The datasheet, doc/datasheet.rst, gives the
 figures with their budgets.
 
 The following table gives each row of the specification with its figure.
@@ -43,7 +43,7 @@ The following table gives each row of the specification with its figure.
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
 | offset | within ±200 uV | 0.0 uV tt, 0.0 uV ss_cold, 0.0 uV ff_hot | mod_dc, extracted int1 | met |
-| offset_mismatch | 3 sigma within ±200 uV | 96.0 uV at tt (mean -0.1 uV, sigma 32.0 uV), -742 to +656 uV at ss_cold (sigma 233 uV), 20 samples each | int1_offset, extracted int1 | missed at ss_cold |
+| offset_mismatch | 3 sigma within ±200 uV | -117 to +123 uV at tt, -115 to +114 uV at ss_cold, -127 to +146 uV at ff_hot (mean ± 3 sigma; sigma 39.9, 38.1 and 45.5 uV), 20 samples a corner, signoff sim on 23a95fd, the same in the clean-clone CI run of 9aa285f | int1_offset, extracted int1 | met |
 | gain_error | 3 sigma within ±0.5% | 0.066% (mean 0.029%, 20 samples at tt) | int1_gain, extracted int1 | met |
 | ota1_gain | at least 60 dB | 71.9 to 73.8 dB | int1_ac, extracted leaves | met |
 | ota1_pm | at least 60 deg | 95.9 to 116.2 deg | int1_ac, extracted leaves | met |
@@ -61,11 +61,6 @@ The following table gives each row of the specification with its figure.
 | decimator_failures, decimator_reset | 0 | 0 and 0 | decimator_bench, RTL | met |
 | decimator_setup, decimator_hold | at least 0 ns | 900.0 ns and 0.096 ns | decimator_flow, sky130hd | met |
 | decimator_route | 0 | 0 | decimator_flow, sky130hd | met |
-
-Offset in mismatch fails at ss_cold. Its samples now run at every corner,
-and the ss_cold figure comes from `signoff sim signoff/rhoven.toml
-int1_offset --corner ss_cold --samples 20` on commit d700e3f, whose circuits
-are those of 8da749d. The row stands on signoff/pending.
 
 The stretch rows of offset in mismatch (50 uV) and SNDR (84 dB) are missed,
 and the stretch row of offset at the corners is met. offset_mismatch reads
