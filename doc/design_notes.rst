@@ -1220,10 +1220,10 @@ charge injection. At ss_cold and -20 C the NMOS half hardly conducts at
 vcm, and the minimum PMOS settles the top plate with a time constant of
 about 290 ns. In the nominal run the Cdac bottom plate kicked the top
 plate, which stood +163 or -175 mV from vcm 20 ns into p1 and ended it
-208 uV above or 280 uV below vcm. The bit sets the sign of the kick, and the two
-directions settle unequally, so a threshold step on one side changes that
-side's DAC charge by a different amount for the two bits, and the balanced
-pattern reads the difference as offset. It is a true offset of the
+208 uV above or 280 uV below vcm. The bit sets the sign of the kick, and
+the two directions settle unequally, so a threshold step on one side
+changes that side's DAC charge by a different amount for the two bits, and
+the balanced pattern reads the difference as offset. It is a true offset of the
 modulator as well, whose DAC charges would differ in the same way. For the
 same reason the chopper appeared to work ten times worse at ss_cold, since
 this term is not chopped.

@@ -35,8 +35,8 @@ Every figure below comes from the clean-clone CI run of commit 8da749d,
 started on 21 December 2026 (.ci/run, 1199 s on 8 cores and 140.8
 core-minutes of CPU), unless its row names another run. The int1,
 int1_offset, int1_gain and mod_dc benches simulate the extracted int1, and
-int1_ac and the model's block runs the extracted ota1 and int1_sc. The datasheet, doc/datasheet.rst, gives the
-figures with their budgets.
+int1_ac and the model's block runs the extracted ota1 and int1_sc. The
+datasheet, doc/datasheet.rst, gives the figures with their budgets.
 
 The following table gives each row of the specification with its figure.
 
