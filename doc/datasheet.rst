@@ -418,9 +418,9 @@ Item                   Reason
 =====================  ====================================================
 clockgen_devices       clockgen has 91 devices (82 MOS, 9 MIM) against
                        the 80 of its budget.
-ci_time                The CI run took 20 minutes and 141 core-minutes
-                       on 8 cores, within its aim of 30 minutes and 200
-                       core-minutes in that hour, and 35 minutes and 246
-                       core-minutes for the same work in another; a
-                       2-core host is out of reach by analysis.
+ci_time                The CI run of 9aa285f took 32 minutes and 231
+                       core-minutes on 8 cores, over its aim of 30 minutes
+                       and 200 core-minutes, with the offset samples at
+                       three corners and in a slow hour; a 2-core host is
+                       out of reach by analysis.
 =====================  ====================================================

@@ -1767,6 +1767,40 @@ hour it would take about 34 minutes and 240 core-minutes, and a 2-core host
 about 70 minutes in a good hour and 120 in a slow one, so ci_time stays on
 signoff/pending.
 
+4.10 CI run with the offset samples at three corners
+----------------------------------------------------
+
+The clean-clone CI run of commit 9aa285f (empty HOME, CI=true, .ci/run)
+took 1914 s on 8 cores (32 minutes) and 230.9 core-minutes of CPU. It
+exited 0 with SIGNOFF PASS on rhoven, ota1, int1_sc and int1. The
+following table gives the time of each bench, each run timed from the first
+to the last file written in its run folder.
+
+=================  ======  ===============  ===========
+Bench              Runs    Each (s)         Sum (min)
+=================  ======  ===============  ===========
+mod_dc             11      569 to 731       120
+int1_offset        62      58 to 110        76
+int1_gain          20      25 to 38         10
+model              6       69 to 79         7
+int1_held          20      11 to 15         4
+int2_cm            8       22 to 36         4
+decimator_flow     1       152              3, on 2 cores
+int2_swing         6       2 to 19          1
+the other six      28      under 7          under 1 each
+=================  ======  ===============  ===========
+
+rhoven's rows took 1753 s and its planted faults 99 s. int1_offset now runs
+20 samples at each of tt, ss_cold and ff_hot, as the lock asks, beside the
+two nominal patterns at tt: 62 runs against 22 in the run of 8da749d
+(section 4.9). A mod_dc run took 330.5 to 338.2 time points a sample, as
+in 8da749d (331 to 339), but 569 to 731 s against 485 to 512 s, so the host
+ran 1.2 to 1.4 times slower in this hour. The cells.spice of the run
+folders int1_offset/ss_cold_sample_1 and mod_dc/tt_vin_0 holds the
+extracted int1 (846 capacitors in its subcircuit), with both p1 top-plate
+PMOS at 1/0.35. The run misses the aim of 30 minutes and 200 core-minutes,
+and ci_time stays on signoff/pending.
+
 5. Offset in mismatch
 =====================
 
